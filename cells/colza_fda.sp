@@ -5,14 +5,21 @@ xmnb ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA diode in weak inver
 xmnc bp ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ copies 1 uA into the pmos diode
 xmpb bp bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA diode, deep weak inversion for an exponential detector
 
+* overshoot detector held off until the bias arrives
+* the error amplifier sends no bias during its soft-start, and without the
+* clamp the rising output coupled through cr turns the reverse path on
+xarm_sense disarm ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA copy outweighs the pull-up once armed
+xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=20u $ about 0.1 uA, holds disarm at vin without bias
+xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detector off
+
 * dip detector
 xcf vout sp cap_cmim w=36.5u l=36.5u $ cf, 2 pF: 95% of a dip reaches sp over the gate load
 xrbp sp bp vss rhigh w=0.5u l=500u $ 1.5 Mohm, 3 us with cf, flat across the 500 ns ramp
-xm18 d18 sp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ equal to the diode, 1 uA at rest, x16 at a 100 mV dip
-xmoffn d18 ibias vss vss sg13_hv_nmos w=40u l=1u ng=4 $ 2 uA offset holds the mirror off below a 25 mV dip
-xm19 d18 d18 vss vss sg13_hv_nmos w=2u l=1u $ mirror input, carries only the excess over the offset
-xm20 gate d18 vss vss sg13_hv_nmos w=8u l=1u $ x4 gate pull-down, about 50 uA at a 100 mV dip
-xm24 dinj d18 vss vss sg13_hv_nmos w=2u l=1u $ x1 copy for the injection
+xm18 d18 sp vin vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest, x16 at a 100 mV dip
+xmoffn d18 ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA offset holds the mirror off below a 15 mV dip
+xm19 d18 d18 vss vss sg13_hv_nmos w=1u l=1u $ mirror input, small to keep d18 fast
+xm20 gate d18 vss vss sg13_hv_nmos w=10u l=1u ng=2 $ x10 gate pull-down
+xm24 dinj d18 vss vss sg13_hv_nmos w=1u l=1u $ x1 copy for the injection
 xm25 dinj dinj vin vin sg13_hv_pmos w=4u l=1u $ turns the copy round towards vin
 xm26 inject dinj vin vin sg13_hv_pmos w=8u l=1u $ x2 class-b injection into vout
 
@@ -29,6 +36,7 @@ xm29 inject dsnk vss vss sg13_hv_nmos w=4u l=1u $ x2 class-b sink from vout
 
 * estimated wiring
 cw_sp sp vss 15f
+cw_disarm disarm vss 3f
 cw_sn sn vss 15f
 cw_d18 d18 vss 5f
 cw_d21 d21 vss 5f

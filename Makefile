@@ -1,0 +1,33 @@
+CONFIG := signoff/colza_rail.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: all setup step sim test unit signoff pending clean
+
+all: cosim
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+-include mk/logic.mk
+
+# main job: the load step at one corner
+step: cosim
+	signoff sim $(CONFIG) step --corner $(CORNER)
+
+sim: cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit logic-test
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec
