@@ -2,14 +2,16 @@ CONFIG := signoff/colza_rail.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all setup step sim test unit signoff pending clean
+.PHONY: all setup cosim step sim test unit signoff pending clean
 
 all: cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
--include mk/logic.mk
+include mk/logic.mk
+
+cosim: build/colza_seq_cosim.so
 
 # main job: the load step at one corner
 step: cosim

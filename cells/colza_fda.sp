@@ -9,7 +9,7 @@ xmpb bp bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA diode, deep weak inversio
 * the error amplifier sends no bias during its soft-start, and without the
 * clamp the rising output coupled through cr turns the reverse path on
 xarm_sense disarm ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA copy outweighs the pull-up once armed
-xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=20u $ about 0.1 uA, holds disarm at vin without bias
+xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=100u $ long, well under the 0.7 uA copy at ss, -40 C, 2.0 V; holds disarm at vin without bias
 xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detector off
 
 * dip detector
