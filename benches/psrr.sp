@@ -26,7 +26,7 @@ let psrr_db = rejection
 if $alive
   echo "psrr_db = $&psrr_db"
 else
-  echo "no figure: vout $&vout_dc V, detector bias $&ibias_dc V"
+  echo "no figure: regulator not alive at the operating point"
 end
 .endc
 .end

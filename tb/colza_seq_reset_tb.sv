@@ -134,6 +134,7 @@ module colza_seq_reset_tb;
         rst_n = 1'b1;
         run_to_done("run_after_mid_run_reset");
 
+        $display("unknown_outputs = %0d", unknown_count);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1);

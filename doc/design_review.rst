@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the
+specification, the plan and the kit's files, and who worked failing cases
+by hand. A second reading of the plan added cases S1 to S4. The table
+keeps each finding with its fix and the test or run that covers it now.
+A row is open where its test does not run yet or its figure is not met,
+and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 30 27 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1 light-load loop
+     - serious
+     - With 10 uA of minimum pass current the 0 mA output pole sits at
+       140 to 200 kHz, so Cc grows past its area and 1 kHz rejection falls
+       below 40 dB at ss, 85 C. An FDA rest current into vout makes it
+       worse.
+     - 48 kOhm rhigh divider (25 uA), OTA branches near 1 uA, Cc of 10 pF,
+       detector outputs held off at rest by offset sinks (class B).
+     - phase_margin at 0, 1 and 20 mA and -40, 27, 85 C (loop bench,
+       Tian's probe between the drivers and the sensing side), psrr at
+       -40, 27, 85 C, quiescent.
+   * - R2 step charge
+     - serious
+     - The 500 ns ramp draws 5 nC and 200 pF holds 30 pC at 150 mV.
+       Injection into vout alone and a class-A OTA give about 0.4 V.
+     - Detector mirror pulls the pass gate down (x10 of the excess over a
+       3 uA offset), class-AB slew boost in the OTA, injection into vout
+       kept.
+     - undershoot_typical, undershoot, overshoot; planted fault
+       fda_gate_path_cut must fail undershoot_typical.
+   * - R3 start-up slew
+     - serious
+     - Cc swings about 2.4 V during start-up, which a class-A OTA takes
+       17 to 31 us to slew, and the reverse path pushes the gate back up.
+     - Proportional slew boost with no rest current, soft-start of about
+       9 us, detector bias withheld until the soft-start has passed the
+       reference, and the overshoot detector clamped off while unbiased.
+     - startup_time and startup_peak at 1.6 and 2.0 V at every corner.
+   * - R4 test fails open
+     - serious
+     - pass = not (uv or ov) reads pass with a dead comparator, a sink
+       that never fires or a stalled sequence.
+     - nMOS comparator pairs, check swaps the inputs so both flags must
+       set, clear must reset both, fired latch, pass a register reset to 0
+       and loaded only with done.
+     - test_mode at 1.6 and 2.0 V at every corner; sequencer bench cases;
+       planted fault comparator_bias_cut must fail test_mode.
+   * - R5 level shifters
+     - moderate
+     - vdig at 1.08 V with vin at 2.0 V at ss, -40 C is never paired, so
+       en or fire may never flip.
+     - Ratioed shifters sized for that case.
+     - startup and test_mode at 1.6 and 2.0 V at every corner, which reach
+       slow at 2.0 V with vdig 1.08 V and fast at 1.6 V.
+   * - R6 dead circuit reads good
+     - moderate
+     - With the bias at zero current the psrr deck reads about 160 dB.
+     - Every deck prints its figure only when the detector bias node
+       shows current and vout is within 3% of 1.2 V (10% in the accuracy
+       deck) before the stimulus.
+     - The check is in every deck. The planted bias-cut fault on psrr is
+       not in yet.
+   * - R7 step as specified
+     - moderate
+     - A sink of 20 to 25 mA with 400 to 600 ns edges can apply an easier
+       step than the rows name.
+     - Rows use a bench step of 0.1 to 20 mA with 500 ns edges. The
+       test-mode deck judges the sink (20 to 25 mA, 400 to 500 ns) before
+       it prints pass.
+     - step bench; test_mode.
+   * - R8 slow and hot
+     - moderate
+     - The 0 mA output pole is lowest at ss, 85 C, where no row ran.
+     - phase_margin at -40, 27, 85 C and the step at -40 and 85 C at every
+       corner.
+     - phase_margin, undershoot, overshoot.
+   * - R9 divider matching
+     - minor
+     - rhigh mismatch is 5% over the square root of the area in um2, so
+       0.5 um halves give 38 mV at 3 sigma.
+     - Each half is 4 um by 70 um (280 um2).
+     - accuracy, 50 samples at slow_cold, -40 and 85 C.
+   * - S1 self-check on stale flags
+     - serious
+     - Flags that power up set pass the self-check with a dead
+       comparator, and a later clear then leaves nothing to catch.
+     - The sequencer pulses clear and requires both flags and fired at 0
+       before it raises check.
+     - Sequencer bench cases with both flags set at power-up and either
+       comparator stuck inactive, which must return fail.
+   * - S2 extracted core unseen
+     - serious
+     - The step and model rows judge schematics, so layout capacitance on
+       the detector and mirror nodes can move a 185 mV undershoot past
+       200 mV with every row met.
+     - Once drawn, the step and model benches load the extracted
+       colza_ea and colza_fda at every corner, label their figures as
+       extracted, and print none if a netlist is missing.
+     - Not built yet (layout), listed in signoff/pending.
+   * - S3 fired undefined
+     - serious
+     - A fired latch set by the fire input passes a part whose sink is
+       dead or open.
+     - fired is set only when the sink's own current exceeds a threshold
+       near full load, and clear resets it. The sequencer requires fired
+       at 0 after each clear.
+     - Test-cell bench (fired with the sink firing), sequencer bench cases
+       with a dead sink and a stuck fired.
+   * - S4 loop probe blind
+     - serious
+     - With the pass drain, divider and Cc on one vout port, a probe at the
+       output sees two one-port networks and misses the main loop.
+     - colza_pass has a drain port and colza_fda an inject port, joined to
+       vout in colza_ldo. The loop bench breaks that joint, with the
+       divider, Cc, Cf, test cell and load on the sensing side.
+     - phase_margin; a known loop through the same probe in
+       tests/test_loopgain.py.
