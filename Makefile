@@ -14,7 +14,7 @@ include mk/logic.mk
 cosim: build/colza_seq_cosim.so
 
 # main job: the load step at one corner
-step: cosim
+step: setup
 	signoff sim $(CONFIG) step --corner $(CORNER)
 
 sim: cosim
@@ -23,7 +23,7 @@ sim: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit logic-test
+test: setup unit logic-test
 
 signoff: cosim
 	signoff run $(CONFIG)

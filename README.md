@@ -1,0 +1,100 @@
+# colza-rail
+
+colza-rail is an output-capacitorless low-dropout regulator on IHP SG13G2.
+It makes 1.2 V for the analog and synthesizer domain of a transceiver from
+a 1.6 to 2.0 V input, from -40 to 85 C, with the domain's own 200 pF of
+cap_cmim as its only output capacitance. A symmetrical current-mirror OTA
+drives the gate of a PMOS pass device directly, and a Miller capacitor
+from the output to the gate sets the dominant pole. A fast detector
+amplifier (FDA) carries the 0.1 to 20 mA load step: coupling capacitors
+sense the output, exponential detectors turn a dip or a rise into
+current, and current mirrors pull the pass gate down on a dip, push it up
+on an overshoot and inject into the output. A test cell with a slewed
+load sink, two window comparators and their flag latches lets the
+sequencer colza_seq check the step on the tester and return one pass/fail
+bit. Every MOS device is sg13_hv.
+
+## Block diagram
+
+```
+  vref ──►┌────────────┐  gate   ┌──────────────┐ drain
+  en ────►│  colza_ea  │────────►│  colza_pass  │──────┐
+          │ OTA, bias, │◄── fb ──│ PMOS, Cc,    │◄─────┤ vout
+          │ soft-start │         │ rhigh divider│      ├─────────────► domain (200 pF)
+          └─────┬──────┘         └──────▲───────┘      │
+                │ ibias                 │ gate          │
+          ┌─────▼──────┐  pull down/up  │               │
+          │ colza_fda  │────────────────┘               │
+          │ Cf, Cr,    │◄──────── sense ───────────────┤
+          │ detectors  │───────── inject ─────────────►┤
+          └────────────┘                                │
+  test_en check fire clear ──►┌────────────┐◄──────────┘
+  thr_lo thr_hi ─────────────►│ colza_test │──► uv_flag ov_flag fired ──► colza_seq ──► pass
+                              └────────────┘
+```
+
+| Cell | File | Ports |
+|---|---|---|
+| colza_ea | cells/colza_ea.sp | vin vss en vref fb gate ibias |
+| colza_fda | cells/colza_fda.sp | vin vss vout inject gate ibias |
+| colza_pass | cells/colza_pass.sp | vin vss vout drain gate fb |
+| colza_test | cells/colza_test.sp | vin vss vdig vout vref thr_lo thr_hi test_en check fire clear uv_flag ov_flag fired |
+| colza_ldo | cells/colza_ldo.sp | vin vss vout vref en vdig test_en check fire clear thr_lo thr_hi uv_flag ov_flag fired |
+| colza_seq | rtl/colza_seq.sv | clk rst_n start uv_flag ov_flag fired, test_en check clear fire done pass |
+
+colza_ldo only wires the four analog cells. The pass drain and the
+detector's injection output have ports of their own, joined to vout in
+colza_ldo, so that the loop bench can open the loop between the drivers
+and the sensing side.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet),
+simulated in ngspice 45 by `signoff run signoff/colza_rail.toml` in the
+CI run named in the last column. The corners are typical (tt, 1.8 V,
+27 C), slow_cold (ss, 1.6 V, -40 C, wcs passives, vdig 1.08 V) and
+fast_hot (ff, 2.0 V, 85 C, bcs passives, vdig 1.32 V). Worst is the worst
+value over every corner and condition the row names.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up and run the main job and the tests on a fresh
+machine of the project's kind:
+
+```
+make step     # installs the Python packages, runs the load step at typical and prints undershoot_mv and overshoot_mv
+make test     # unit tests of the loop-gain script, the sequencer benches, the d_cosim order check and the test-mode stand-in
+```
+
+`make sim BENCH=loop CORNER=slow_cold` runs any bench at one corner, and
+`make signoff` runs the whole sign-off. `.ci/run` installs what it uses,
+builds the d_cosim library, runs `make test`, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project
+builds: it supplies the kit's models and corners, runs the benches and
+holds each figure to the locked limits in signoff/colza_rail.limits.toml.
+Only a last line of SIGNOFF PASS is signed off. While rows or parts stand
+in signoff/pending, a run that fails only there ends in SIGNOFF OPEN,
+which is not a sign-off.
+
+The machine must also provide ngspice 45 with the IHP SG13G2 kit under
+$PDK_ROOT, Verilator 5 (with ngspice's vlnggen), Icarus Verilog, Yosys and
+Python 3 with NumPy and pytest.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | the five SPICE subcircuits |
+| benches/ | ngspice decks, one a row group, and their shared sources |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| tb/ | the sequencer's self-checking bench and reset test |
+| scripts/ | the loop-gain measurement |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | the review table and the design notes |
