@@ -360,6 +360,7 @@ module colza_seq_tb;
         reset_mid_sequence();
         new_start_clears_result();
 
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1);

@@ -6,6 +6,9 @@
 bpass vin vout i = (v(en,vss) > 0.5*v(vdig,vss)) * max(0, min(50m, 2*(2*v(vref,vss) - v(vout,vss))))
 rdivider vout vss 48k
 
+* detector bias node that the deck's alive check reads
+bibias ibias vss v = 0.6 * (v(en,vss) > 0.5*v(vdig,vss))
+
 * sink with an rc-slewed gate, 450 ns from 10 to 90%
 bgate_target gate_target vss v = (v(fire,vss) > 0.5*v(vdig,vss)) && (v(test_en,vss) > 0.5*v(vdig,vss))
 rslew gate_target gate 205k
