@@ -2,7 +2,7 @@ CONFIG := signoff/colza_rail.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all setup cosim step sim test unit signoff pending clean
+.PHONY: all setup cosim step sim test unit signoff pending plot clean
 
 all: cosim
 
@@ -27,6 +27,11 @@ test: setup unit logic-test
 
 signoff: cosim
 	signoff run $(CONFIG)
+
+# doc/step_typical.png, generated from the step bench at typical
+plot: step
+	$(PYTHON) scripts/plot_step.py build/signoff/colza_rail.sim.step/spec/step/$(CORNER)/step_wave.txt \
+		doc/step_$(CORNER).png "step bench, $(CORNER) corner, schematic (make plot)"
 
 pending:
 	@cat signoff/pending

@@ -14,8 +14,11 @@ iload vout 0 pwl(0 0.1m 5u 0.1m 5.5u 20m 25u 20m 25.5u 0.1m)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vout) v(xdut.ibias)
+save v(vout) v(xdut.ibias) v(xdut.gate)
 tran 2n 45u
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(vout) v(xdut.gate)
 meas tran vpre find v(vout) at=4.9u
 meas tran ibias_pre find v(xdut.ibias) at=4.9u
 meas tran vlow min v(vout) from=5u to=25u

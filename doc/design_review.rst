@@ -52,8 +52,9 @@ and signoff/pending lists it.
      - nMOS comparator pairs, check swaps the inputs so both flags must
        set, clear must reset both, fired latch, pass a register reset to 0
        and loaded only with done.
-     - test_mode at 1.6 and 2.0 V at every corner; sequencer bench cases;
-       planted fault comparator_bias_cut must fail test_mode.
+     - test_mode at 1.6 and 2.0 V at every corner; sequencer_cases; the
+       test cell's own rows; planted fault comparator_bias_cut must fail
+       test_self_check, the short bench of the self-check.
    * - R5 level shifters
      - moderate
      - vdig at 1.08 V with vin at 2.0 V at ss, -40 C is never paired, so
@@ -67,8 +68,8 @@ and signoff/pending lists it.
      - Every deck prints its figure only when the detector bias node
        shows current and vout is within 3% of 1.2 V (10% in the accuracy
        deck) before the stimulus.
-     - The check is in every deck. The planted bias-cut fault on psrr is
-       not in yet.
+     - The check is in every deck. The planted fault ea_bias_cut opens the
+       error amplifier's bias resistor and must make psrr print nothing.
    * - R7 step as specified
      - moderate
      - A sink of 20 to 25 mA with 400 to 600 ns edges can apply an easier
@@ -95,8 +96,8 @@ and signoff/pending lists it.
        comparator, and a later clear then leaves nothing to catch.
      - The sequencer pulses clear and requires both flags and fired at 0
        before it raises check.
-     - Sequencer bench cases with both flags set at power-up and either
-       comparator stuck inactive, which must return fail.
+     - sequencer_cases, whose cases include both flags set at power-up
+       with either comparator stuck inactive, which must return fail.
    * - S2 extracted core unseen
      - serious
      - The step and model rows judge schematics, so layout capacitance on
@@ -113,8 +114,8 @@ and signoff/pending lists it.
      - fired is set only when the sink's own current exceeds a threshold
        near full load, and clear resets it. The sequencer requires fired
        at 0 after each clear.
-     - Test-cell bench (fired with the sink firing), sequencer bench cases
-       with a dead sink and a stuck fired.
+     - test_fired (fired sets only with the sink drawing full current);
+       sequencer_cases with a dead sink and a stuck fired.
    * - S4 loop probe blind
      - serious
      - With the pass drain, divider and Cc on one vout port, a probe at the
