@@ -26,11 +26,11 @@ xm26 inject dinj vin vin sg13_hv_pmos w=8u l=1u $ x2 class-b injection into vout
 * overshoot detector and reverse path
 xcr vout sn cap_cmim w=36.5u l=36.5u $ 2 pF, same coupling as cf
 xrbn sn ibias vss rhigh w=0.5u l=500u $ 1.5 Mohm, same time constant as the dip side
-xm21 d21 sn vss vss sg13_hv_nmos w=20u l=1u ng=2 $ equal to the diode, 1 uA at rest
-xmoffp d21 bp vin vin sg13_hv_pmos w=80u l=1u ng=8 $ 2 uA offset holds the mirror off below a 25 mV rise
-xm22 d21 d21 vin vin sg13_hv_pmos w=4u l=1u $ mirror input, carries only the excess over the offset
-xm23 gate d21 vin vin sg13_hv_pmos w=16u l=1u $ x4 reverse path, pulls the gate up on an overshoot
-xm27 dsnk d21 vin vin sg13_hv_pmos w=4u l=1u $ x1 copy for the sink from vout
+xm21 d21 sn vss vss sg13_hv_nmos w=40u l=1u ng=4 $ twice the diode, 2 uA at rest
+xmoffp d21 bp vin vin sg13_hv_pmos w=120u l=1u ng=12 $ 3 uA offset holds the mirror off below a 15 mV rise
+xm22 d21 d21 vin vin sg13_hv_pmos w=2u l=1u $ mirror input, small to keep d21 fast
+xm23 gate d21 vin vin sg13_hv_pmos w=20u l=1u ng=2 $ x10 reverse path, pulls the gate up on an overshoot
+xm27 dsnk d21 vin vin sg13_hv_pmos w=2u l=1u $ x1 copy for the sink from vout
 xm28 dsnk dsnk vss vss sg13_hv_nmos w=2u l=1u $ turns the copy round towards vss
 xm29 inject dsnk vss vss sg13_hv_nmos w=4u l=1u $ x2 class-b sink from vout
 

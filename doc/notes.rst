@@ -81,3 +81,15 @@ the overshoot detector stayed clamped after start-up. The step bench at
 slow_cold and 2.0 V gave 397 mV overshoot, and the test-mode run there
 read fail because the output reached 1.53 V when the sink released. The
 pull-up is now 100 um long, and the same run gives 141 mV.
+
+Overshoot close to its limit
+----------------------------
+
+With the reverse path as first drawn (M21 at 1 uA against a 2 uA offset,
+x4 to the gate) the overshoot reached 194.3 mV at slow_cold and 85 C, for
+a 200 mV limit. The overshoot detector now matches the dip detector
+(2 uA against 3 uA, a small mirror input, x10 to the gate), and the same
+run gives 109.9 mV. The stronger pull-up overshoots the gate after the
+release, so the output then dips to 1.077 V there (123 mV below
+nominal), where it dipped about 80 mV before. No row measures that dip
+yet; it stays inside the undershoot limit.
