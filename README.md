@@ -58,22 +58,22 @@ value over every corner and condition the row names.
 
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
-| undershoot_typical | at most 200 mV | 153.5 mV | typical | schematic | step |
+| undershoot_typical | at most 200 mV | 153.6 mV | typical | schematic | step |
 | undershoot | at most 200 mV | 182.2 mV | slow_cold, 85 C | schematic | step |
-| overshoot | at most 200 mV | 194.3 mV | slow_cold, 85 C | schematic | step |
+| overshoot | at most 200 mV | 109.9 mV | slow_cold, 85 C | schematic | step |
 | phase_margin (0, 1, 20 mA) | at least 45 deg | 62.8 deg | slow_cold, 0 mA, 27 C | schematic | loop |
 | startup_time | at most 20 us | 13.3 us | slow_cold, 1.6 V | schematic | startup |
 | startup_peak | at most 1.32 V | 1.199 V | every corner | schematic | startup |
 | accuracy (50 samples) | at most 3% | 0.91% | slow_cold, 85 C, sample 33 | schematic | accuracy |
 | psrr | at least 40 dB | 42.7 dB | slow_cold, 85 C | schematic | psrr |
-| quiescent | at most 80 uA | 38.0 uA | typical | schematic | iq |
+| quiescent | at most 80 uA | 39.2 uA | typical | schematic | iq |
 | test_mode | pass | pass | every corner, 1.6 and 2.0 V | schematic with the sequencer in d_cosim | testmode |
 | logic_reset | no unknown output | 0 | Icarus | RTL | logic |
 | model_agreement | at most 20% | not built | | | pending |
 | logic_bench | no failure | not built | | | pending |
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 | undershoot_stretch (goal) | at most 120 mV | 182.2 mV, missed | slow_cold, 85 C | schematic | step |
-| quiescent_stretch (goal) | at most 40 uA | 38.0 uA | typical | schematic | iq |
+| quiescent_stretch (goal) | at most 40 uA | 39.2 uA | typical | schematic | iq |
 
 The project adds rows of its own for the blocks. The error amplifier's DC
 gain is at least 60.1 dB (budget 46 dB, ea_gain). The test cell's sink
@@ -83,8 +83,8 @@ fired work at every corner, and it draws at most 0.012 uA with test_en low
 (testcell). The sequencer bench's ten cases all pass (sequencer).
 
 Removing the detector's gate pull-down (the planted fault
-fda_gate_path_cut) raises the typical undershoot from 153.5 mV to
-521.9 mV. The step at typical is plotted in doc/step_typical.png, made by
+fda_gate_path_cut) raises the typical undershoot from 153.6 mV to
+522.8 mV. The step at typical is plotted in doc/step_typical.png, made by
 `make plot` from the step bench's own waveform file.
 
 ![load step at typical](doc/step_typical.png)
