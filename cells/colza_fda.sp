@@ -9,13 +9,13 @@ xmpb bp bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA diode, deep weak inversio
 * the error amplifier sends no bias during its soft-start, and without the
 * clamp the rising output coupled through cr turns the reverse path on
 xarm_sense disarm ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA copy outweighs the pull-up once armed
-xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=100u $ long, well under the 0.7 uA copy at ss, -40 C, 2.0 V; holds disarm at vin without bias
+xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=100u $ long, so it stays under the 0.7 uA copy at ss, -40 C, 2.0 V
 xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detector off
 
 * dip detector
-xcf vout sp cap_cmim w=36.5u l=36.5u $ cf, 2 pF: 95% of a dip reaches sp over the gate load
+xcf vout sp cap_cmim w=36.5u l=36.5u $ cf, 2 pF, large against the detector's gate
 xrbp sp bp vss rhigh w=0.5u l=500u $ 1.5 Mohm, 3 us with cf, flat across the 500 ns ramp
-xm18 d18 sp vin vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest, x16 at a 100 mV dip
+xm18 d18 sp vin vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest
 xmoffn d18 ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA offset holds the mirror off below a 15 mV dip
 xm19 d18 d18 vss vss sg13_hv_nmos w=1u l=1u $ mirror input, small to keep d18 fast
 xm20 gate d18 vss vss sg13_hv_nmos w=10u l=1u ng=2 $ x10 gate pull-down
