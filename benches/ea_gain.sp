@@ -1,6 +1,5 @@
 colza_ea open-loop gain and transconductance
 
-.options method=gear reltol=1e-4
 
 * supplies and enable, high in the operating point
 vsupply vin 0 {vdd}

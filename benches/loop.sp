@@ -21,7 +21,6 @@ iprobe 0 drive dc 0 ac 0
 xcl vout 0 cap_cmim w=365.15u l=365.15u
 iload vout 0 {iload}
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,7 +9,6 @@ xdut vin 0 vout vref en vdig test_en check fire clear thr_lo thr_hi uv_flag ov_f
 xcl vout 0 cap_cmim w=365.15u l=365.15u
 iload vout 0 20m
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 op

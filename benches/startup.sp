@@ -12,7 +12,6 @@ xdut vin 0 vout vref en vdig test_en check fire clear thr_lo thr_hi uv_flag ov_f
 xcl vout 0 cap_cmim w=365.15u l=365.15u
 xrl vout 0 0 rsil w=10u l=85u
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vout) v(xdut.ibias)

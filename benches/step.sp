@@ -11,7 +11,6 @@ xdut vin 0 vout vref en vdig test_en check fire clear thr_lo thr_hi uv_flag ov_f
 xcl vout 0 cap_cmim w=365.15u l=365.15u
 iload vout 0 pwl(0 0.1m 5u 0.1m 5.5u 20m 25u 20m 25.5u 0.1m)
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vout) v(xdut.ibias) v(xdut.gate)

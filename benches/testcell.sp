@@ -32,7 +32,6 @@ rclear clear_drive clear 1k
 
 xdut vin 0 vdig vout vref thr_lo thr_hi test_en check fire clear uv_flag ov_flag fired colza_test
 
-.options method=gear reltol=1e-4
 .csparam digital_level = {vdig}
 
 .control

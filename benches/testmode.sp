@@ -2,7 +2,6 @@ colza-rail test mode, whole circuit with the sequencer in d_cosim
 
 .include cells/colza_ldo.sp
 
-.options method=gear reltol=1e-4
 
 * supplies, reference and thresholds
 vsupply vin 0 {vdd}
