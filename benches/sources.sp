@@ -14,5 +14,9 @@ rthh thr_hi_src thr_hi 10k
 vtest ctl_src 0 0
 rtest_en ctl_src test_en 1k
 rcheck ctl_src check 1k
-rfire ctl_src fire 1k
+rfire0 ctl_src fire0 1k
+rfire1 ctl_src fire1 1k
+rfire2 ctl_src fire2 1k
+rfire3 ctl_src fire3 1k
+rfire4 ctl_src fire4 1k
 rclear ctl_src clear 1k

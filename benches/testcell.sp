@@ -21,8 +21,17 @@ vtest_en_source test_en_drive 0 pwl(0 0 0.5u 0 0.505u {vdig} 17.5u {vdig} 17.505
 rtest_en test_en_drive test_en 1k
 vcheck_source check_drive 0 pwl(0 0 3u 0 3.005u {vdig} 4u {vdig} 4.005u 0)
 rcheck check_drive check 1k
-vfire_source fire_drive 0 pwl(0 0 5u 0 5.005u {vdig} 11u {vdig} 11.005u 0)
-rfire fire_drive fire 1k
+* fire0 to fire4 100 ns apart, as the sequencer steps them
+vfire0_source fire0_drive 0 pwl(0 0 5u 0 5.005u {vdig} 11u {vdig} 11.005u 0)
+rfire0 fire0_drive fire0 1k
+vfire1_source fire1_drive 0 pwl(0 0 5.1u 0 5.105u {vdig} 11.1u {vdig} 11.105u 0)
+rfire1 fire1_drive fire1 1k
+vfire2_source fire2_drive 0 pwl(0 0 5.2u 0 5.205u {vdig} 11.2u {vdig} 11.205u 0)
+rfire2 fire2_drive fire2 1k
+vfire3_source fire3_drive 0 pwl(0 0 5.3u 0 5.305u {vdig} 11.3u {vdig} 11.305u 0)
+rfire3 fire3_drive fire3 1k
+vfire4_source fire4_drive 0 pwl(0 0 5.4u 0 5.405u {vdig} 11.4u {vdig} 11.405u 0)
+rfire4 fire4_drive fire4 1k
 vclear_source clear_drive 0 pwl(0 0 2.5u 0 2.505u {vdig} 2.6u {vdig} 2.605u 0
 + 4.3u 0 4.305u {vdig} 4.4u {vdig} 4.405u 0
 + 13u 0 13.005u {vdig} 13.1u {vdig} 13.105u 0
@@ -30,7 +39,12 @@ vclear_source clear_drive 0 pwl(0 0 2.5u 0 2.505u {vdig} 2.6u {vdig} 2.605u 0
 + 17u 0 17.005u {vdig} 17.1u {vdig} 17.105u 0)
 rclear clear_drive clear 1k
 
-xdut vin 0 vdig vout vref thr_lo thr_hi test_en check fire clear uv_flag ov_flag fired colza_test
+xdut vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
+
+* sequencer input pins and their wires
+cuv uv_flag 0 20f
+cov ov_flag 0 20f
+cfired fired 0 20f
 
 .csparam digital_level = {vdig}
 
@@ -44,11 +58,11 @@ let sink_ma = -1e3 * i(vout_source)
 let half = digital_level / 2
 
 * operating point before the stimulus
-* the enabled cell draws about 300 uA at typical, so 150 uA is the alive threshold
+* the enabled cell draws about 840 uA at typical, so 400 uA is the alive threshold
 meas tran on_ua avg supply_ua from=2.2u to=2.45u
 meas tran ref_v find v(xdut.ref_node) at=2.45u
 meas tran vout_v find v(vout) at=2.45u
-let alive = (on_ua gt 150) & (abs(ref_v - 0.6) lt 0.03) & (abs(vout_v - 1.2) lt 0.036)
+let alive = (on_ua gt 400) & (abs(ref_v - 0.6) lt 0.03) & (abs(vout_v - 1.2) lt 0.036)
 
 * self-check
 meas tran uv_start find v(uv_flag) at=2.8u
@@ -67,8 +81,8 @@ let low_ma = 0.1 * plateau_ma
 let high_ma = 0.9 * plateau_ma
 meas tran rise_low when sink_ma=$&low_ma rise=1 from=5u to=11u
 meas tran rise_high when sink_ma=$&high_ma rise=1 from=5u to=11u
-meas tran fall_high when sink_ma=$&high_ma fall=1 from=11u to=13u
-meas tran fall_low when sink_ma=$&low_ma fall=1 from=11u to=13u
+meas tran fall_high when sink_ma=$&high_ma fall=1 from=11u to=12.9u
+meas tran fall_low when sink_ma=$&low_ma fall=1 from=11u to=12.9u
 let sink_rise_ns = 1e9 * (rise_high - rise_low)
 let sink_fall_ns = 1e9 * (fall_low - fall_high)
 meas tran fired_end find v(fired) at=10.95u

@@ -27,7 +27,7 @@ vstart start_source 0 pwl(0 0 24.03u 0 24.035u {vdig} 24.53u {vdig} 24.535u 0)
 rstart start_source start 2k
 
 * regulator
-xldo vin 0 vout vref en vdig test_en check fire clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+xldo vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
 
 * 200 pF load at 1.5 fF/um2 and 40 aF/um of edge
 xload1 vout 0 cap_cmim w=182.5u l=182.5u
@@ -38,12 +38,16 @@ iload vout 0 0.1m
 
 * sequencer
 ainputs [clk rst_n start uv_flag ov_flag fired] [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] to_digital
-aseq [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] [test_en_d check_d clear_d fire_d done_d pass_d] sequencer
-aoutputs [test_en_d check_d clear_d fire_d done_d pass_d] [test_en_drive check_drive clear_drive fire_drive done_drive pass_drive] to_analog
+aseq [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] [test_en_d check_d clear_d fire0_d fire1_d fire2_d fire3_d fire4_d done_d pass_d] sequencer
+aoutputs [test_en_d check_d clear_d fire0_d fire1_d fire2_d fire3_d fire4_d done_d pass_d] [test_en_drive check_drive clear_drive fire0_drive fire1_drive fire2_drive fire3_drive fire4_drive done_drive pass_drive] to_analog
 rtest_en test_en_drive test_en 1k
 rcheck check_drive check 1k
 rclear clear_drive clear 1k
-rfire fire_drive fire 1k
+rfire0 fire0_drive fire0 1k
+rfire1 fire1_drive fire1 1k
+rfire2 fire2_drive fire2 1k
+rfire3 fire3_drive fire3 1k
+rfire4 fire4_drive fire4 1k
 rdone done_drive done 1k
 rpass pass_drive pass 1k
 cdone done 0 20f
@@ -55,7 +59,7 @@ cpass pass 0 20f
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(half) v(start) v(fire) v(done) v(pass) v(xldo.ibias)
+save v(vout) i(vsupply) v(half) v(start) v(fire0) v(done) v(pass) v(xldo.ibias)
 
 * d_cosim opens its library in the working folder when the run starts, and a model line takes no variable
 setcs library_folder = "$ROOT/build"
@@ -70,7 +74,7 @@ let t_start = -1
 let t_fire = -1
 let t_done = -1
 meas tran t_start when v(start)=$&half rise=1
-meas tran t_fire when v(fire)=$&half rise=1
+meas tran t_fire when v(fire0)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 
 let vout_idle = 0

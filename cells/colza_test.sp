@@ -1,4 +1,4 @@
-.subckt colza_test vin vss vdig vout vref thr_lo thr_hi test_en check fire clear uv_flag ov_flag fired
+.subckt colza_test vin vss vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired
 
 * input level shifters
 xtest_en_dig_p test_en_dig_n test_en vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
@@ -23,16 +23,61 @@ xcheck_buf_n_n check_vin_n check_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic 
 xcheck_buf_p check_vin check_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the tail switches
 xcheck_buf_n check_vin check_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the tail switches
 
-xfire_dig_p fire_dig_n fire vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
-xfire_dig_n fire_dig_n fire vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
-xfire_shift_pull_a fire_shift_n fire vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
-xfire_shift_pull_b fire_shift fire_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
-xfire_shift_load_a fire_shift_n fire_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
-xfire_shift_load_b fire_shift fire_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
-xfire_buf_n_p fire_vin_n fire_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the slew switches
-xfire_buf_n_n fire_vin_n fire_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the slew switches
-xfire_buf_p fire_vin fire_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the slew switches
-xfire_buf_n fire_vin fire_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the slew switches
+* fire0 to fire4 shifters typed out by colza_test_segments.py shifters
+xfire0_dig_p fire0_dig_n fire0 vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
+xfire0_dig_n fire0_dig_n fire0 vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
+xfire0_shift_pull_a fire0_shift_n fire0 vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire0_shift_pull_b fire0_shift fire0_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire0_shift_load_a fire0_shift_n fire0_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire0_shift_load_b fire0_shift fire0_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire0_buf_n_p fire0_vin_n fire0_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire0_buf_n_n fire0_vin_n fire0_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+xfire0_buf_p fire0_vin fire0_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire0_buf_n fire0_vin fire0_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+
+xfire1_dig_p fire1_dig_n fire1 vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
+xfire1_dig_n fire1_dig_n fire1 vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
+xfire1_shift_pull_a fire1_shift_n fire1 vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire1_shift_pull_b fire1_shift fire1_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire1_shift_load_a fire1_shift_n fire1_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire1_shift_load_b fire1_shift fire1_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire1_buf_n_p fire1_vin_n fire1_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire1_buf_n_n fire1_vin_n fire1_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+xfire1_buf_p fire1_vin fire1_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire1_buf_n fire1_vin fire1_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+
+xfire2_dig_p fire2_dig_n fire2 vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
+xfire2_dig_n fire2_dig_n fire2 vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
+xfire2_shift_pull_a fire2_shift_n fire2 vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire2_shift_pull_b fire2_shift fire2_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire2_shift_load_a fire2_shift_n fire2_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire2_shift_load_b fire2_shift fire2_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire2_buf_n_p fire2_vin_n fire2_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire2_buf_n_n fire2_vin_n fire2_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+xfire2_buf_p fire2_vin fire2_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire2_buf_n fire2_vin fire2_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+
+xfire3_dig_p fire3_dig_n fire3 vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
+xfire3_dig_n fire3_dig_n fire3 vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
+xfire3_shift_pull_a fire3_shift_n fire3 vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire3_shift_pull_b fire3_shift fire3_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire3_shift_load_a fire3_shift_n fire3_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire3_shift_load_b fire3_shift fire3_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire3_buf_n_p fire3_vin_n fire3_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire3_buf_n_n fire3_vin_n fire3_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+xfire3_buf_p fire3_vin fire3_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire3_buf_n fire3_vin fire3_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+
+xfire4_dig_p fire4_dig_n fire4 vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
+xfire4_dig_n fire4_dig_n fire4 vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
+xfire4_shift_pull_a fire4_shift_n fire4 vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire4_shift_pull_b fire4_shift fire4_dig_n vss vss sg13_hv_nmos w=4u l=0.5u ; wide, must win at 1.08 V drive against a 2.0 V pull-up
+xfire4_shift_load_a fire4_shift_n fire4_shift vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire4_shift_load_b fire4_shift fire4_shift_n vin vin sg13_hv_pmos w=0.5u l=1u ; narrow and long, weak cross-coupled pull-up
+xfire4_buf_n_p fire4_vin_n fire4_shift vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire4_buf_n_n fire4_vin_n fire4_shift vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
+xfire4_buf_p fire4_vin fire4_shift_n vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter, drives the segment switches
+xfire4_buf_n fire4_vin fire4_shift_n vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter, drives the segment switches
 
 xclear_dig_p clear_dig_n clear vdig vdig sg13_hv_pmos w=1u l=0.5u ; logic inverter, small input load
 xclear_dig_n clear_dig_n clear vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic inverter, small input load
@@ -56,51 +101,127 @@ xkeep_park keep_bias test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switc
 
 * reference current, vref forced across rppd
 xref_tail ref_tail bias_gate vin vin sg13_hv_pmos w=6u l=4u ; three times the start-up branch, slews the copy gates within 1 us at 1.6 V
-xref_plus ref_out vref ref_tail ref_tail sg13_hv_pmos w=8u l=2u ; 16 um2 for 5 mV offset at 3 sigma, weak inversion for headroom at 0.6 V
-xref_minus ref_diode ref_node ref_tail ref_tail sg13_hv_pmos w=8u l=2u ; 16 um2 for 5 mV offset at 3 sigma, weak inversion for headroom at 0.6 V
-xref_load_diode ref_diode ref_diode ref_foot vss sg13_hv_nmos w=4u l=8u ; long, low gm and high output resistance keep the offset low
-xref_load_out ref_out ref_diode ref_foot vss sg13_hv_nmos w=4u l=8u ; long, low gm and high output resistance keep the offset low
+xref_plus ref_out vref ref_tail ref_tail sg13_hv_pmos w=16u l=4u ; 64 um2 for 0.5% level error at 3 sigma, weak inversion for headroom at 0.6 V
+xref_minus ref_diode ref_node ref_tail ref_tail sg13_hv_pmos w=16u l=4u ; 64 um2 for 0.5% level error at 3 sigma, weak inversion for headroom at 0.6 V
+xref_load_diode ref_diode ref_diode ref_foot vss sg13_hv_nmos w=8u l=16u ; long, low gm and high output resistance keep the offset low
+xref_load_out ref_out ref_diode ref_foot vss sg13_hv_nmos w=8u l=16u ; long, low gm and high output resistance keep the offset low
 xref_foot_switch ref_foot test_en_vin vss vss sg13_hv_nmos w=2u l=0.5u ; switch, a few mV at the tail current
 * the mirror foot is opened when off because the park current would otherwise return through the pair and the mirror
 xref_park ref_out test_en_vin vin vin sg13_hv_pmos w=0.5u l=0.5u ; park switch, holds every copy off
-xref_driver ref_node ref_out vin vin sg13_hv_pmos w=20u l=2u ng=2 ; unit of every copy, long for matching
-xref_resistor ref_node vss vss rppd w=1u l=104.4u ; 27 kOhm, 0.6 V gives 22 uA
+xref_driver ref_node ref_out vin vin sg13_hv_pmos w=200u l=2u ng=20 ; unit of every copy, W/L 100 leaves the copies saturated at ss and 1.6 V and the amplifier inside its swing at ff and 2.0 V
+* the short units put 15 percent of the resistance in the contacts, whose coefficient cancels the body's
+xref_resistor0 ref_node ref_string1 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor1 ref_string1 ref_string2 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor2 ref_string2 ref_string3 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor3 ref_string3 ref_string4 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor4 ref_string4 ref_string5 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor5 ref_string5 ref_string6 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor6 ref_string6 ref_string7 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor7 ref_string7 ref_string8 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor8 ref_string8 ref_string9 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor9 ref_string9 ref_string10 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor10 ref_string10 ref_string11 vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
+xref_resistor11 ref_string11 vss vss rppd w=2.048u l=1.5u ; about 220 Ohm, twelve in series carry 225 uA
 
 * current copies
-xsink_copy sink_ref ref_out vin vin sg13_hv_pmos w=200u l=2u ng=20 ; ten driver units, 220 uA into the sink diode
-xcomp_copy comp_bias ref_out vin vin sg13_hv_pmos w=10u l=2u ; half unit, 11 uA comparator bias
-xslew_copy slew_bias ref_out vin vin sg13_hv_pmos w=4u l=2u ; sets the slew current, about 4 uA
-xfired_ref_copy fired_gate ref_out vin vin sg13_hv_pmos w=5u l=2u ; quarter unit into the threshold resistor
-xfired_out_copy fired_out ref_out vin vin sg13_hv_pmos w=5u l=2u ; quarter unit, equal to the threshold branch
+xcomp_copy comp_bias ref_out vin vin sg13_hv_pmos w=10u l=2u ; a twentieth of the driver, 11 uA comparator bias
+xfired_ref_copy fired_gate ref_out vin vin sg13_hv_pmos w=5u l=2u ; a fortieth of the driver into the threshold resistor
+xfired_out_copy fired_out ref_out vin vin sg13_hv_pmos w=5u l=2u ; equal to the threshold branch
 
 xcomp_diode comp_bias comp_bias vss vss sg13_hv_nmos w=4u l=2u ; long, matches the tails and loads
 xcomp_park comp_bias test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switch, no dc current
-xslew_diode slew_bias slew_bias vss vss sg13_hv_nmos w=4u l=2u ; long, matches the slew sources
-xslew_park slew_bias test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switch, no dc current
 
-* load sink and its mirror
-xsink_diode sink_ref sink_ref sink_ref_foot vss sg13_hv_nmos w=18u l=0.5u ng=2 ; two sink fingers, ratio 1 to 100
-xsink_ref_resistor sink_ref_foot vss vss rppd w=0.8u l=1u ; one hundredth of the sense resistor width
-xsink vout sink_gate sink_source vss sg13_hv_nmos w=1800u l=0.5u ng=200 ; 22 mA near 1.0 V gate-source, 9 um fingers as the diode
-xsense_resistor sink_source vss vss rppd w=80u l=1u ; about 4 Ohm, 90 mV at full load
+* load sink, five segments typed out by colza_test_segments.py segments
+xsegment0_copy segment0_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment0_switch segment0_ref fire0_vin_n segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment0_dump_switch segment0_dump fire0_vin segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment0_dump segment0_dump segment0_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment0_diode segment0_ref segment0_ref segment0_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment0_ref_resistor0 segment0_ref_foot segment0_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment0_ref_resistor1 segment0_ref_string1 segment0_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment0_ref_resistor2 segment0_ref_string2 segment0_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment0_ref_resistor3 segment0_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment0_slew_resistor segment0_ref segment0_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
+xsegment0_rise_switch segment0_rise fire0_vin_n segment0_ref segment0_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment0_rise_resistor segment0_rise segment0_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
+xsegment0 vout segment0_gate segment0_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
+xsegment0_sense_resistor segment0_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
+xsegment0_off segment0_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment0_average segment0_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
-* slewed gate drive
-xfollow_plus follow_diode sink_ref follow_tail vss sg13_hv_nmos w=60u l=4u ; long against drain-voltage offset, weak inversion for a short final approach
-xfollow_minus sink_gate sink_gate follow_tail vss sg13_hv_nmos w=60u l=4u ; long against drain-voltage offset, weak inversion for a short final approach
-xfollow_load_diode follow_diode follow_diode vin vin sg13_hv_pmos w=24u l=6u ; long, keeps the output current flat over the gate swing
-xfollow_load_out sink_gate follow_diode vin vin sg13_hv_pmos w=24u l=6u ; long, keeps the output current flat over the gate swing
-xfollow_switch follow_tail fire_vin follow_foot vss sg13_hv_nmos w=2u l=0.5u ; switch, small drop at the slew current
-xfollow_source follow_foot slew_bias vss vss sg13_hv_nmos w=4u l=2u ; slew current, matched to the pull-down
-xslew_down_switch sink_gate fire_vin_n slew_down_foot vss sg13_hv_nmos w=2u l=0.5u ; switch, small drop at the slew current
-xslew_down_source slew_down_foot slew_bias vss vss sg13_hv_nmos w=3.6u l=2u ; 0.9 of the follower tail, because the rise also loses time in its final approach
-xsink_off sink_gate test_en_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; holds the gate at vss when off
-xslew_cap sink_gate vss cap_cmim w=40u l=40u ; 2.4 pF beside the sink gate sets the 450 ns edge
+xsegment1_copy segment1_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment1_switch segment1_ref fire1_vin_n segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment1_dump_switch segment1_dump fire1_vin segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment1_dump segment1_dump segment1_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment1_diode segment1_ref segment1_ref segment1_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment1_ref_resistor0 segment1_ref_foot segment1_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment1_ref_resistor1 segment1_ref_string1 segment1_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment1_ref_resistor2 segment1_ref_string2 segment1_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment1_ref_resistor3 segment1_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment1_slew_resistor segment1_ref segment1_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
+xsegment1_rise_switch segment1_rise fire1_vin_n segment1_ref segment1_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment1_rise_resistor segment1_rise segment1_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
+xsegment1 vout segment1_gate segment1_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
+xsegment1_sense_resistor segment1_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
+xsegment1_off segment1_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment1_average segment1_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+
+xsegment2_copy segment2_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment2_switch segment2_ref fire2_vin_n segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment2_dump_switch segment2_dump fire2_vin segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment2_dump segment2_dump segment2_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment2_diode segment2_ref segment2_ref segment2_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment2_ref_resistor0 segment2_ref_foot segment2_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment2_ref_resistor1 segment2_ref_string1 segment2_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment2_ref_resistor2 segment2_ref_string2 segment2_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment2_ref_resistor3 segment2_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment2_slew_resistor segment2_ref segment2_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
+xsegment2_rise_switch segment2_rise fire2_vin_n segment2_ref segment2_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment2_rise_resistor segment2_rise segment2_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
+xsegment2 vout segment2_gate segment2_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
+xsegment2_sense_resistor segment2_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
+xsegment2_off segment2_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment2_average segment2_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+
+xsegment3_copy segment3_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment3_switch segment3_ref fire3_vin_n segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment3_dump_switch segment3_dump fire3_vin segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment3_dump segment3_dump segment3_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment3_diode segment3_ref segment3_ref segment3_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment3_ref_resistor0 segment3_ref_foot segment3_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment3_ref_resistor1 segment3_ref_string1 segment3_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment3_ref_resistor2 segment3_ref_string2 segment3_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment3_ref_resistor3 segment3_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment3_slew_resistor segment3_ref segment3_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
+xsegment3_rise_switch segment3_rise fire3_vin_n segment3_ref segment3_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment3_rise_resistor segment3_rise segment3_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
+xsegment3 vout segment3_gate segment3_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
+xsegment3_sense_resistor segment3_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
+xsegment3_off segment3_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment3_average segment3_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+
+xsegment4_copy segment4_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment4_switch segment4_ref fire4_vin_n segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment4_dump_switch segment4_dump fire4_vin segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment4_dump segment4_dump segment4_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment4_diode segment4_ref segment4_ref segment4_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment4_ref_resistor0 segment4_ref_foot segment4_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment4_ref_resistor1 segment4_ref_string1 segment4_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment4_ref_resistor2 segment4_ref_string2 segment4_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment4_ref_resistor3 segment4_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
+xsegment4_slew_resistor segment4_ref segment4_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
+xsegment4_rise_switch segment4_rise fire4_vin_n segment4_ref segment4_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment4_rise_resistor segment4_rise segment4_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
+xsegment4 vout segment4_gate segment4_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
+xsegment4_sense_resistor segment4_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
+xsegment4_off segment4_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment4_average segment4_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
 * fired sensing on the sink's own current
 * the threshold comes from the same reference as the sink, so it follows the sink's nominal current and not an absolute value
 xfired_ref fired_gate fired_gate fire_threshold vss sg13_hv_nmos w=8u l=2u ; 16 um2, about 7 mV threshold offset at 3 sigma
-xfired_sense fired_out fired_gate sink_source vss sg13_hv_nmos w=8u l=2u ; 16 um2, about 7 mV threshold offset at 3 sigma
-xfired_resistor fire_threshold vss vss rppd w=0.6u l=25u ; 65 percent of the full-load sense voltage, fired sets near 75 percent on the rise
+xfired_sense fired_out fired_gate sink_sense vss sg13_hv_nmos w=8u l=2u ; 16 um2, about 7 mV threshold offset at 3 sigma
+xfired_resistor fire_threshold vss vss rppd w=1u l=51u ; 72 percent of the full-load sense voltage
 xfired_keeper fired_out keep_bias vss vss sg13_hv_nmos w=0.5u l=4u ; a sixteenth of the start-up branch, pulls low when the bias is dead
 xfired_park fired_out test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switch, no dc current
 xfired_buf_a_p fired_set_n fired_out vin vin sg13_hv_pmos w=2u l=0.5u ; logic inverter
@@ -192,11 +313,22 @@ cw_ref_node ref_node vss 5f
 cw_ref_diode ref_diode vss 2f
 cw_comp_bias comp_bias vss 10f
 cw_keep_bias keep_bias vss 5f
-cw_slew_bias slew_bias vss 5f
-cw_sink_ref sink_ref vss 5f
-cw_sink_gate sink_gate vss 30f
-cw_sink_source sink_source vss 30f
-cw_follow_diode follow_diode vss 2f
+cw_segment0_ref segment0_ref vss 5f
+cw_segment0_gate segment0_gate vss 20f
+cw_segment0_source segment0_source vss 20f
+cw_segment1_ref segment1_ref vss 5f
+cw_segment1_gate segment1_gate vss 20f
+cw_segment1_source segment1_source vss 20f
+cw_segment2_ref segment2_ref vss 5f
+cw_segment2_gate segment2_gate vss 20f
+cw_segment2_source segment2_source vss 20f
+cw_segment3_ref segment3_ref vss 5f
+cw_segment3_gate segment3_gate vss 20f
+cw_segment3_source segment3_source vss 20f
+cw_segment4_ref segment4_ref vss 5f
+cw_segment4_gate segment4_gate vss 20f
+cw_segment4_source segment4_source vss 20f
+cw_sink_sense sink_sense vss 5f
 cw_fired_gate fired_gate vss 3f
 cw_fired_out fired_out vss 3f
 cw_fire_threshold fire_threshold vss 3f
@@ -209,8 +341,16 @@ cw_over_out2 over_out2 vss 3f
 cw_clear_vin_n clear_vin_n vss 8f
 cw_check_vin check_vin vss 5f
 cw_check_vin_n check_vin_n vss 5f
-cw_fire_vin fire_vin vss 5f
-cw_fire_vin_n fire_vin_n vss 5f
+cw_fire0_vin fire0_vin vss 5f
+cw_fire0_vin_n fire0_vin_n vss 5f
+cw_fire1_vin fire1_vin vss 5f
+cw_fire1_vin_n fire1_vin_n vss 5f
+cw_fire2_vin fire2_vin vss 5f
+cw_fire2_vin_n fire2_vin_n vss 5f
+cw_fire3_vin fire3_vin vss 5f
+cw_fire3_vin_n fire3_vin_n vss 5f
+cw_fire4_vin fire4_vin vss 5f
+cw_fire4_vin_n fire4_vin_n vss 5f
 cw_test_en_vin test_en_vin vss 10f
 cw_test_en_vin_n test_en_vin_n vss 10f
 .ends

@@ -10,7 +10,7 @@ module colza_seq (
     output logic test_en,
     output logic check,
     output logic clear,
-    output logic fire,
+    output logic [4:0] fire,
     output logic done,
     output logic pass
 );
@@ -39,6 +39,8 @@ module colza_seq (
     state_t state;
     logic [6:0] timer;
     logic healthy;
+    logic firing;
+    logic [3:0] fire_delayed;
 
     logic [2:0] start_sync;
     logic [1:0] uv_sync;
@@ -81,7 +83,7 @@ module colza_seq (
             test_en <= 1'b0;
             check <= 1'b0;
             clear <= 1'b0;
-            fire <= 1'b0;
+            firing <= 1'b0;
             done <= 1'b0;
             pass <= 1'b0;
         end else begin
@@ -158,7 +160,7 @@ module colza_seq (
                     if (expired) begin
                         if (uv_seen || ov_seen || fired_seen)
                             healthy <= 1'b0;
-                        fire <= 1'b1;
+                        firing <= 1'b1;
                         timer <= FIRE_CYCLES - 7'd1;
                         state <= FIRING;
                     end
@@ -166,7 +168,7 @@ module colza_seq (
 
                 FIRING: begin
                     if (expired) begin
-                        fire <= 1'b0;
+                        firing <= 1'b0;
                         timer <= HOLD_CYCLES - 7'd1;
                         state <= HOLDING;
                     end
@@ -185,11 +187,21 @@ module colza_seq (
                     test_en <= 1'b0;
                     check <= 1'b0;
                     clear <= 1'b0;
-                    fire <= 1'b0;
+                    firing <= 1'b0;
                     state <= IDLE;
                 end
             endcase
         end
     end
+
+    // the sink's five segments follow one clock apart on both edges, which times the 500 ns ramp
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fire_delayed <= '0;
+        else
+            fire_delayed <= {fire_delayed[2:0], firing};
+    end
+
+    assign fire = {fire_delayed, firing};
 
 endmodule

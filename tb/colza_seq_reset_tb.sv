@@ -23,7 +23,7 @@ module colza_seq_reset_tb;
     logic test_en;
     logic check;
     logic clear;
-    logic fire;
+    logic [4:0] fire;
     logic done;
     logic pass;
 
@@ -32,7 +32,7 @@ module colza_seq_reset_tb;
     int passed = 0;
     int failed = 0;
 
-    wire [5:0] outputs = {test_en, check, clear, fire, done, pass};
+    wire [9:0] outputs = {test_en, check, clear, fire, done, pass};
 
     always #(CLOCK_PERIOD / 2)
         if (clock_running)
@@ -64,7 +64,7 @@ module colza_seq_reset_tb;
     task automatic expect_all_low(string name);
         if ($isunknown(outputs))
             record(name, 1'b0, $sformatf("unknown outputs %b", outputs));
-        else if (outputs != 6'b0)
+        else if (outputs != '0)
             record(name, 1'b0, $sformatf("outputs %b", outputs));
         else
             record(name, 1'b1, "");

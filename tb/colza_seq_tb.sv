@@ -24,7 +24,7 @@ module colza_seq_tb;
     logic test_en;
     logic check;
     logic clear;
-    logic fire;
+    logic [4:0] fire;
     logic done;
     logic pass;
 
@@ -57,6 +57,8 @@ module colza_seq_tb;
     time fire_fall;
     time fire_width;
     time done_rise;
+    time segment_rise [5];
+    time segment_fall [5];
 
     always @(posedge test_en) begin
         test_en_count++;
@@ -85,14 +87,21 @@ module colza_seq_tb;
         check_width = $time - check_rise;
     end
 
-    always @(posedge fire) begin
+    always @(posedge fire[0]) begin
         fire_count++;
         fire_rise = $time;
     end
 
-    always @(negedge fire) begin
+    always @(negedge fire[0]) begin
         fire_fall = $time;
         fire_width = $time - fire_rise;
+    end
+
+    for (genvar k = 0; k < 5; k++) begin : segment_log
+        always @(posedge fire[k])
+            segment_rise[k] = $time;
+        always @(negedge fire[k])
+            segment_fall[k] = $time;
     end
 
     always @(posedge done)
@@ -100,9 +109,9 @@ module colza_seq_tb;
 
     // output hazards
     always @(negedge clk) begin
-        if (check && fire)
+        if (check && |fire)
             hazard_count++;
-        if ((check || clear || fire) && !test_en)
+        if ((check || clear || |fire) && !test_en)
             hazard_count++;
         if (done && test_en)
             hazard_count++;
@@ -172,13 +181,21 @@ module colza_seq_tb;
             record(name, 1'b0, "done never rose");
         else if (pass !== expected)
             record(name, 1'b0, $sformatf("pass = %0d, expected %0d", pass, expected));
-        else if (test_en || check || clear || fire)
+        else if (test_en || check || clear || |fire)
             record(name, 1'b0, "test outputs still high after done");
         else if (hazard_count != 0)
             record(name, 1'b0, $sformatf("%0d output hazards", hazard_count));
         else
             record(name, 1'b1, "");
     endtask
+
+    function automatic string segment_steps;
+        for (int k = 1; k < 5; k++)
+            if (segment_rise[k] - segment_rise[0] != k * CLOCK_PERIOD || segment_fall[k] - segment_fall[0] != k * CLOCK_PERIOD)
+                return $sformatf("fire[%0d] rose %0d ns and fell %0d ns after fire[0]", k,
+                                 segment_rise[k] - segment_rise[0], segment_fall[k] - segment_fall[0]);
+        return "";
+    endfunction
 
     task automatic good_part;
         bit finished;
@@ -206,11 +223,13 @@ module colza_seq_tb;
             reason = "second clear before check dropped";
         else if (fire_width != 6000)
             reason = $sformatf("fire width %0d ns", fire_width);
+        else if (segment_steps() != "")
+            reason = segment_steps();
         else if (done_rise - fire_fall != 6000)
             reason = $sformatf("hold time %0d ns", done_rise - fire_fall);
         else if (done_rise - test_en_rise != RUN_TIME)
             reason = $sformatf("run time %0d ns", done_rise - test_en_rise);
-        else if (test_en || check || clear || fire)
+        else if (test_en || check || clear || |fire)
             reason = "test outputs still high after done";
         else if (hazard_count != 0)
             reason = $sformatf("%0d output hazards", hazard_count);
@@ -261,7 +280,7 @@ module colza_seq_tb;
         pulse_start();
         #1000;
         pulse_start();
-        @(posedge fire);
+        @(posedge fire[0]);
         pulse_start();
         wait_done(finished);
 
@@ -290,13 +309,13 @@ module colza_seq_tb;
 
         power_up(1'b0);
         pulse_start();
-        @(posedge fire);
+        @(posedge fire[0]);
         #2030;
         rst_n = 1'b0;
         #1;
 
         reason = "";
-        if (test_en || check || clear || fire || done || pass)
+        if (test_en || check || clear || |fire || done || pass)
             reason = "outputs not 0 at once in reset";
 
         #300;

@@ -4,7 +4,7 @@ module colza_test_stub (
     input  logic test_en,
     input  logic check,
     input  logic clear,
-    input  logic fire,
+    input  logic [4:0] fire,
     input  logic preset,
     input  logic uv_dead,
     input  logic ov_dead,
@@ -21,11 +21,11 @@ module colza_test_stub (
     logic sink_full;
 
     // comparators with their input swap
-    assign #300 uv_active = test_en && !uv_dead && (check || (uv_in_fire && fire));
+    assign #300 uv_active = test_en && !uv_dead && (check || (uv_in_fire && fire[0]));
     assign #300 ov_active = test_en && !ov_dead && check;
 
-    // sink reaches full load about 1 us into fire
-    assign #1000 sink_full = test_en && fire && !sink_dead;
+    // sink reaches full load about 1 us after fire[0], 600 ns after its last segment
+    assign #600 sink_full = test_en && (&fire) && !sink_dead;
 
     // flag latches, clear dominant
     always @(clear or uv_active or preset) begin

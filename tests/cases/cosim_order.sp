@@ -14,18 +14,26 @@ rstart start_source start 1k
 
 * sequencer
 ainputs [clk rst_n start uv_flag ov_flag fired] [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] to_digital
-aseq [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] [test_en_d check_d clear_d fire_d done_d pass_d] sequencer
-aoutputs [test_en_d check_d clear_d fire_d done_d pass_d] [test_en_drive check_drive clear_drive fire_drive done_drive pass_drive] to_analog
+aseq [clk_d rst_n_d start_d uv_flag_d ov_flag_d fired_d] [test_en_d check_d clear_d fire0_d fire1_d fire2_d fire3_d fire4_d done_d pass_d] sequencer
+aoutputs [test_en_d check_d clear_d fire0_d fire1_d fire2_d fire3_d fire4_d done_d pass_d] [test_en_drive check_drive clear_drive fire0_drive fire1_drive fire2_drive fire3_drive fire4_drive done_drive pass_drive] to_analog
 rtest_en test_en_drive test_en 1k
 rcheck check_drive check 1k
 rclear clear_drive clear 1k
-rfire fire_drive fire 1k
+rfire0 fire0_drive fire0 1k
+rfire1 fire1_drive fire1 1k
+rfire2 fire2_drive fire2 1k
+rfire3 fire3_drive fire3 1k
+rfire4 fire4_drive fire4 1k
 rdone done_drive done 1k
 rpass pass_drive pass 1k
 ctest_en test_en 0 20f
 ccheck check 0 20f
 cclear clear 0 20f
-cfire fire 0 20f
+cfire0 fire0 0 20f
+cfire1 fire1 0 20f
+cfire2 fire2 0 20f
+cfire3 fire3 0 20f
+cfire4 fire4 0 20f
 cdone done 0 20f
 cpass pass 0 20f
 
@@ -34,7 +42,7 @@ cpass pass 0 20f
 .model to_analog dac_bridge(out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=5n t_fall=5n)
 
 * stand-in test cell, flags set at power-up
-acell_inputs [check clear fire] [check_s clear_s fire_s] to_digital
+acell_inputs [check clear fire4] [check_s clear_s fire_s] to_digital
 ahigh high pullup
 alow low pulldown
 acompare check_s compared comparator_delay
@@ -53,7 +61,7 @@ cfired fired 0 20f
 .model pullup d_pullup
 .model pulldown d_pulldown
 .model comparator_delay d_buffer(rise_delay=300n fall_delay=100p)
-.model sink_delay d_buffer(rise_delay=1u fall_delay=100p)
+.model sink_delay d_buffer(rise_delay=600n fall_delay=100p)
 .model flag_latch d_srlatch(sr_delay=100p enable_delay=100p set_delay=100p reset_delay=100p ic=1 rise_delay=100p fall_delay=100p)
 
 .control
@@ -69,14 +77,32 @@ let t_start = -1
 let t_test_en = -1
 let t_clear = -1
 let t_check = -1
-let t_fire = -1
+let t_fire0 = -1
+let t_fire0_fall = -1
+let t_fire1 = -1
+let t_fire1_fall = -1
+let t_fire2 = -1
+let t_fire2_fall = -1
+let t_fire3 = -1
+let t_fire3_fall = -1
+let t_fire4 = -1
+let t_fire4_fall = -1
 let t_done = -1
 let early_test_en = 1
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_test_en when v(test_en)=$&half rise=1
 meas tran t_clear when v(clear)=$&half rise=1
 meas tran t_check when v(check)=$&half rise=1
-meas tran t_fire when v(fire)=$&half rise=1
+meas tran t_fire0 when v(fire0)=$&half rise=1
+meas tran t_fire0_fall when v(fire0)=$&half fall=1
+meas tran t_fire1 when v(fire1)=$&half rise=1
+meas tran t_fire1_fall when v(fire1)=$&half fall=1
+meas tran t_fire2 when v(fire2)=$&half rise=1
+meas tran t_fire2_fall when v(fire2)=$&half fall=1
+meas tran t_fire3 when v(fire3)=$&half rise=1
+meas tran t_fire3_fall when v(fire3)=$&half fall=1
+meas tran t_fire4 when v(fire4)=$&half rise=1
+meas tran t_fire4_fall when v(fire4)=$&half fall=1
 meas tran t_done when v(done)=$&half rise=1
 meas tran early_test_en max v(test_en) from=0 to=1u
 meas tran pass_level find v(pass) at=19.9u
@@ -84,7 +110,7 @@ meas tran pass_level find v(pass) at=19.9u
 let test_en_delay = t_test_en - t_start
 let wake_time = t_clear - t_test_en
 let check_delay = t_check - t_test_en
-let fire_delay = t_fire - t_test_en
+let fire_delay = t_fire0 - t_test_en
 let done_delay = t_done - t_test_en
 let pass_bit = pass_level gt half
 print test_en_delay wake_time check_delay fire_delay done_delay pass_bit
@@ -103,6 +129,26 @@ if abs(wake_time - 2u) lt 10n and abs(check_delay - 2.6u) lt 10n and abs(fire_de
 else
   let failed = failed + 1
   echo FAIL clear check or fire out of place
+end
+* fire0 to fire4 in order, one clock apart on both edges
+let steps_ok = 1
+if abs(t_fire1 - t_fire0 - 100n) gt 10n or abs(t_fire1_fall - t_fire0 - 6u - 100n) gt 10n
+  let steps_ok = 0
+end
+if abs(t_fire2 - t_fire0 - 200n) gt 10n or abs(t_fire2_fall - t_fire0 - 6u - 200n) gt 10n
+  let steps_ok = 0
+end
+if abs(t_fire3 - t_fire0 - 300n) gt 10n or abs(t_fire3_fall - t_fire0 - 6u - 300n) gt 10n
+  let steps_ok = 0
+end
+if abs(t_fire4 - t_fire0 - 400n) gt 10n or abs(t_fire4_fall - t_fire0 - 6u - 400n) gt 10n
+  let steps_ok = 0
+end
+if t_fire0 gt 0 and abs(t_fire0_fall - t_fire0 - 6u) lt 10n and steps_ok eq 1
+  let passed = passed + 1
+else
+  let failed = failed + 1
+  echo FAIL fire0 to fire4 out of order or out of step
 end
 if t_done gt 0 and abs(done_delay - 16.6u) lt 10n and pass_bit eq 1
   let passed = passed + 1
