@@ -1,10 +1,12 @@
 .subckt colza_ea vin vss en vref fb gate ibias
 
 * enable level shifter
-xshift_pull en_n vss vin vin sg13_hv_pmos w=0.5u l=40u ng=1 ; long and narrow, so a 1.08 V en still wins at ss, -40 C, 2.0 V
-xshift_in en_n en vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ; 20 times the pull-up even at Vgs 1.08 V
+xshift_pull en_n vss vin vin sg13_hv_pmos w=0.5u l=10u ng=1 ; narrow and long, so a 1.08 V en still wins at ss, -40 C, 2.0 V, yet en_n rises within 0.2 us
+xshift_in en_n en vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ; several times the pull-up even at Vgs 1.08 V
 xinverter_p en_hv en_n vin vin sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum size, drives gates only
 xinverter_n en_hv en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, drives gates only
+xbuffer_p en_off en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1 ; buffer, keeps the slow shifter node light so that disable is fast
+xbuffer_n en_off en_hv vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; buffer, keeps the slow shifter node light so that disable is fast
 
 * constant-gm bias
 xbias_p1 nbias pbias vin vin sg13_hv_pmos w=20u l=2u ng=2 ; 1 uA unit, near weak inversion so that copies saturate at 0.1 V
@@ -14,12 +16,12 @@ xbias_n2 pbias nbias bias_resistor vss sg13_hv_nmos w=64u l=2u ng=8 ; four times
 xbias_r bias_resistor vss vss rppd w=0.5u l=88u b=0 ; rppd for its small temperature drift, sets about 1 uA
 
 * bias start-up and disable
-xstart_pull startup en_n vin vin sg13_hv_pmos w=0.5u l=80u ng=1 ; tens of nA, far below the kill device
+xstart_pull startup en_off vin vin sg13_hv_pmos w=0.5u l=80u ng=1 ; tens of nA, far below the kill device
 xstart_kick pbias startup vss vss sg13_hv_nmos w=1u l=1u ng=1 ; pulls the mirror on from the zero state
 xstart_kill startup nbias vss vss sg13_hv_nmos w=16u l=2u ng=2 ; copy of xbias_n1, holds startup low once alive
-xstart_off startup en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, a switch
+xstart_off startup en_off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, a switch
 xbias_off_p pbias en_hv vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 ; minimum size, a switch
-xbias_off_n nbias en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, a switch
+xbias_off_n nbias en_off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, a switch
 
 * ota tail and input pair
 xtail tail pbias vin vin sg13_hv_pmos w=44u l=2u ng=4 ; 2.2 uA sets Gm, wide for the 0.15 V left at ss, -40 C
@@ -59,32 +61,18 @@ xup_limit up_source gate vin vin sg13_hv_pmos w=100u l=0.45u ng=10 ; 1/16 replic
 * soft-start ramps
 xsoft_source soft pbias vin vin sg13_hv_pmos w=1u l=2u ng=1 ; about 60 nA
 xsoft_cap soft vss cap_cmim w=24.5u l=24.5u ; sets the 9 us ramp with xsoft_source
-xsoft_off soft en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, discharge switch
+xsoft_off soft en_off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, discharge switch
 xlate_source soft_late pbias vin vin sg13_hv_pmos w=1u l=2u ng=1 ; equal to xsoft_source
 xlate_cap soft_late vss cap_cmim w=34.65u l=34.65u ; twice xsoft_cap, so soft_late crosses vref when soft reaches 2 vref
-xlate_off soft_late en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, discharge switch
+xlate_off soft_late en_off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, discharge switch
 
 * ibias steering
 xsteer_source steer pbias vin vin sg13_hv_pmos w=20u l=2u ng=2 ; 1 uA for the detector
 xsteer_on ibias vref steer steer sg13_hv_pmos w=16u l=1u ng=2 ; wide to keep its source low at ss, -40 C
 xsteer_dump vss soft_late steer steer sg13_hv_pmos w=16u l=1u ng=2 ; takes the current until soft_late passes vref
+xsteer_off ibias en_off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; empties the detector bias at once when disabled, so the detector disarms fast
 
 * gate pull-up
 xgate_off gate en_hv vin vin sg13_hv_pmos w=4u l=0.45u ng=1 ; holds the pass device off
-
-* wire loads
-cw_tail tail vss 5f
-cw_load_a load_a vss 3f
-cw_load_b load_b vss 3f
-cw_mirror_p mirror_p vss 3f
-cw_gate gate vss 10f
-cw_pbias pbias vss 5f
-cw_nbias nbias vss 5f
-cw_sense_down sense_down vss 2f
-cw_sense_up sense_up vss 2f
-cw_down_diode down_diode vss 3f
-cw_up_diode up_diode vss 3f
-cw_soft soft vss 2f
-cw_steer steer vss 2f
 
 .ends

@@ -8,37 +8,31 @@ xmpb bp bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA diode, deep weak inversio
 * overshoot detector held off until the bias arrives
 * the error amplifier sends no bias during its soft-start, and without the
 * clamp the rising output coupled through cr turns the reverse path on
-xarm_sense disarm ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA copy outweighs the pull-up once armed
-xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=100u $ long, so it stays under the 0.7 uA copy at ss, -40 C, 2.0 V
+xarm_sense disarm ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA copy outweighs the pull-up once armed
+xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=20u $ well under the 3 uA copy at every corner, flips disarm once the bias is emptied
 xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detector off
 
 * dip detector
-xcf vout sp cap_cmim w=36.5u l=36.5u $ cf, 2 pF, large against the detector's gate
+xcf sp vout cap_cmim w=36.5u l=36.5u $ cf, 2 pF, large against the detector's gate
 xrbp sp bp vss rhigh w=0.5u l=500u $ 1.5 Mohm, 3 us with cf, flat across the 500 ns ramp
-xm18 d18 sp vin vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest
+xdip_switch dip_source disarm vin vin sg13_hv_pmos w=40u l=0.45u ng=4 $ opens the dip detector while unbiased, wide so that it barely degenerates m18
+xm18 d18 sp dip_source vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest
 xmoffn d18 ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA offset holds the mirror off below a 15 mV dip
-xm19 d18 d18 vss vss sg13_hv_nmos w=1u l=1u $ mirror input, small to keep d18 fast
-xm20 gate d18 vss vss sg13_hv_nmos w=10u l=1u ng=2 $ x10 gate pull-down
-xm24 dinj d18 vss vss sg13_hv_nmos w=1u l=1u $ x1 copy for the injection
-xm25 dinj dinj vin vin sg13_hv_pmos w=4u l=1u $ turns the copy round towards vin
-xm26 inject dinj vin vin sg13_hv_pmos w=8u l=1u $ x2 class-b injection into vout
+xm19 d18 d18 vss vss sg13_hv_nmos w=1u l=0.45u $ mirror input, small and short to keep d18 fast
+xm20 gate d18 vss vss sg13_hv_nmos w=15u l=0.45u ng=3 $ x15 gate pull-down, short so that its gate loads d18 lightly
+xm24 dinj d18 vss vss sg13_hv_nmos w=2u l=0.45u $ x2 copy for the injection
+xm25 dinj dinj vin vin sg13_hv_pmos w=4u l=0.45u $ turns the copy round towards vin
+xm26 inject dinj vin vin sg13_hv_pmos w=40u l=0.45u ng=4 $ x10 again, x20 class-b injection into vout
 
 * overshoot detector and reverse path
-xcr vout sn cap_cmim w=36.5u l=36.5u $ 2 pF, same coupling as cf
+xcr sn vout cap_cmim w=36.5u l=36.5u $ 2 pF, same coupling as cf
 xrbn sn ibias vss rhigh w=0.5u l=500u $ 1.5 Mohm, same time constant as the dip side
 xm21 d21 sn vss vss sg13_hv_nmos w=40u l=1u ng=4 $ twice the diode, 2 uA at rest
 xmoffp d21 bp vin vin sg13_hv_pmos w=120u l=1u ng=12 $ 3 uA offset holds the mirror off below a 15 mV rise
 xm22 d21 d21 vin vin sg13_hv_pmos w=2u l=1u $ mirror input, small to keep d21 fast
-xm23 gate d21 vin vin sg13_hv_pmos w=20u l=1u ng=2 $ x10 reverse path, pulls the gate up on an overshoot
+xm23 gate d21 rise_limit vin sg13_hv_pmos w=20u l=1u ng=2 $ x10 reverse path, pulls the gate up on an overshoot
+xrise_replica rise_limit gate vin vin sg13_hv_pmos w=60u l=0.45u ng=6 $ 1/27 replica of the pass device, fades the pull-up as the pass current nears the load
 xm27 dsnk d21 vin vin sg13_hv_pmos w=2u l=1u $ x1 copy for the sink from vout
 xm28 dsnk dsnk vss vss sg13_hv_nmos w=2u l=1u $ turns the copy round towards vss
 xm29 inject dsnk vss vss sg13_hv_nmos w=4u l=1u $ x2 class-b sink from vout
-
-* estimated wiring
-cw_sp sp vss 15f
-cw_disarm disarm vss 3f
-cw_sn sn vss 15f
-cw_d18 d18 vss 5f
-cw_d21 d21 vss 5f
-cw_inject inject vss 20f
 .ends

@@ -1,17 +1,22 @@
 #!/usr/bin/env python3
-"""Loop gain and phase margin from Tian's two-run probe.
+"""Loop gain and phase margin from Tian's two-run probe, at two breaks.
 
-Run one drives the probe's voltage source (vout = drive + 1), run two its
+Run one drives the probe's voltage source (sense = drive + 1), run two its
 current source (1 A into drive).  Middlebrook's combination of the two
 return ratios gives the loop gain T = (Tv*Ti - 1)/(Tv + Ti + 2), with
-Tv = -v(drive)/v(vout) from the first run and Ti = (1 - Is)/Is from the
-second, Is being the probe current from drive into vout.
+Tv = -v(drive)/v(sense) from the first run and Ti = (1 - Is)/Is from the
+second, Is being the probe current from drive into the sensing side.
+phase_margin_deg is the smaller margin of the two breaks.
 """
 import math
 import os
 import sys
 
 import numpy as np
+
+
+# the break at vout opens every loop at once, the break at fb the main loop alone
+BREAKS = ("output", "main")
 
 
 class MeasurementError(Exception):
@@ -73,20 +78,27 @@ def phase_margin(frequency, gain):
     return margin, crossing, 20 * math.log10(magnitude[0])
 
 
-def main(folder):
-    voltage = read_columns(os.path.join(folder, "loop_voltage.txt"),
+def break_margin(folder, name):
+    """Margin, unity-gain frequency and low-frequency gain of one break."""
+    voltage = read_columns(os.path.join(folder, f"loop_{name}_voltage.txt"),
                            ["vx_re", "vx_im", "vy_re", "vy_im"])
-    current = read_columns(os.path.join(folder, "loop_current.txt"), ["ip_re", "ip_im"])
+    current = read_columns(os.path.join(folder, f"loop_{name}_current.txt"), ["ip_re", "ip_im"])
     if not np.allclose(voltage["frequency"], current["frequency"]):
-        raise MeasurementError("the two runs have different frequencies")
+        raise MeasurementError(f"{name}: the two runs have different frequencies")
     vx = voltage["vx_re"] + 1j * voltage["vx_im"]
     vy = voltage["vy_re"] + 1j * voltage["vy_im"]
-    # ngspice's branch current runs from vout into drive through the probe
-    into_vout = -(current["ip_re"] + 1j * current["ip_im"])
-    margin, crossing, dc_gain = phase_margin(voltage["frequency"], loop_gain(vx, vy, into_vout))
-    print(f"phase_margin_deg = {margin:.2f}")
-    print(f"unity_gain_khz = {crossing / 1e3:.2f}")
-    print(f"low_frequency_gain_db = {dc_gain:.2f}")
+    # ngspice's branch current runs from the sensing side into the driving side through the probe
+    into_sense = -(current["ip_re"] + 1j * current["ip_im"])
+    return phase_margin(voltage["frequency"], loop_gain(vx, vy, into_sense))
+
+
+def main(folder):
+    figures = {name: break_margin(folder, name) for name in BREAKS}
+    for name, (margin, crossing, dc_gain) in figures.items():
+        print(f"pm_{name}_deg = {margin:.2f}")
+        print(f"unity_{name}_khz = {crossing / 1e3:.2f}")
+        print(f"gain_{name}_db = {dc_gain:.2f}")
+    print(f"phase_margin_deg = {min(margin for margin, _, _ in figures.values()):.2f}")
 
 
 if __name__ == "__main__":

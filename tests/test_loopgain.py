@@ -12,18 +12,18 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import loopgain  # noqa: E402
 
 
-def known_loop(frequency):
+def known_loop(frequency, scale=1):
     """The loop of tests/cases/tian_known.sp: impedances of both sides and the gm seen from vout."""
     s = 2j * math.pi * frequency
     z_drive = 1 / (1e-6 + s * 1e-12)
     z_sense = 1 / (1e-6 + s * 10e-12 + 1 / (100e3 + 1 / (s * 5e-12)))
     to_mid = 1 / (1 + s * 100e3 * 5e-12)
-    return z_drive, z_sense, 20e-6 * to_mid
+    return z_drive, z_sense, scale * 20e-6 * to_mid
 
 
-def probe_data(frequency, sign=1):
+def probe_data(frequency, sign=1, scale=1):
     """The two runs of the probe on the known loop, solved by hand."""
-    z_drive, z_sense, gm = known_loop(frequency)
+    z_drive, z_sense, gm = known_loop(frequency, scale)
     # run one: vout - drive = 1, drive takes -gm*vout from the source
     vy = 1 / (1 + z_drive * (sign * gm + 1 / z_sense))
     vx = vy - 1
@@ -51,12 +51,12 @@ def expected_margin(frequency=None):
     return margin, crossing, 20 * math.log10(abs(exact_gain(np.array([10.0]))[0]))
 
 
-def write_runs(folder, frequency, vx, vy, into_vout):
-    with open(os.path.join(folder, "loop_voltage.txt"), "w") as handle:
+def write_runs(folder, frequency, vx, vy, into_vout, name="output"):
+    with open(os.path.join(folder, f"loop_{name}_voltage.txt"), "w") as handle:
         handle.write("frequency vx_re vx_im vy_re vy_im\n")
         for row in zip(frequency, vx.real, vx.imag, vy.real, vy.imag):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    with open(os.path.join(folder, "loop_current.txt"), "w") as handle:
+    with open(os.path.join(folder, f"loop_{name}_current.txt"), "w") as handle:
         handle.write("frequency ip_re ip_im\n")
         for row in zip(frequency, -into_vout.real, -into_vout.imag):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
@@ -71,16 +71,42 @@ def test_combination_gives_the_known_loop_gain():
     assert np.allclose(gain, exact_gain(FREQUENCY), rtol=1e-9)
 
 
+def write_both(folder, scales):
+    for name, scale in zip(loopgain.BREAKS, scales):
+        write_runs(folder, FREQUENCY, *probe_data(FREQUENCY, scale=scale), name=name)
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def test_known_margin_from_files(tmp_path, capsys):
-    vx, vy, into_vout = probe_data(FREQUENCY)
-    write_runs(tmp_path, FREQUENCY, vx, vy, into_vout)
+    write_both(tmp_path, (1, 1))
     loopgain.main(str(tmp_path))
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
     margin, crossing, _ = expected_margin(FREQUENCY)
-    assert float(printed["phase_margin_deg"]) == pytest.approx(margin, abs=0.05)
-    assert float(printed["unity_gain_khz"]) == pytest.approx(crossing / 1e3, rel=1e-3)
     assert margin == pytest.approx(75.18, abs=0.05)
-    assert float(printed["low_frequency_gain_db"]) == pytest.approx(20 * math.log10(10), abs=0.05)
+    for name in loopgain.BREAKS:
+        assert float(printed[f"pm_{name}_deg"]) == pytest.approx(margin, abs=0.05)
+        assert float(printed[f"unity_{name}_khz"]) == pytest.approx(crossing / 1e3, rel=1e-3)
+        assert float(printed[f"gain_{name}_db"]) == pytest.approx(20 * math.log10(10), abs=0.05)
+    assert float(printed["phase_margin_deg"]) == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("scales", [(1, 4), (4, 1)])
+def test_smaller_margin_of_the_two_breaks_in_either_order(tmp_path, capsys, scales):
+    write_both(tmp_path, scales)
+    loopgain.main(str(tmp_path))
+    printed = printed_figures(capsys)
+    margins = [float(printed[f"pm_{name}_deg"]) for name in loopgain.BREAKS]
+    assert abs(margins[0] - margins[1]) > 10
+    assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins), abs=0.01)
+
+
+def test_missing_main_break_fails(tmp_path):
+    write_runs(tmp_path, FREQUENCY, *probe_data(FREQUENCY), name="output")
+    with pytest.raises(loopgain.MeasurementError):
+        loopgain.main(str(tmp_path))
 
 
 def test_doubled_gain_moves_the_margin():
@@ -92,7 +118,8 @@ def test_doubled_gain_moves_the_margin():
 
 def test_swapped_probe_current_sign_fails(tmp_path):
     vx, vy, into_vout = probe_data(FREQUENCY)
-    write_runs(tmp_path, FREQUENCY, vx, vy, -into_vout)
+    write_both(tmp_path, (1, 1))
+    write_runs(tmp_path, FREQUENCY, vx, vy, -into_vout, name="main")
     with pytest.raises(loopgain.MeasurementError):
         loopgain.main(str(tmp_path))
 
@@ -122,18 +149,16 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    vx, vy, into_vout = probe_data(FREQUENCY)
-    write_runs(tmp_path, FREQUENCY, vx, vy, into_vout)
-    with open(os.path.join(tmp_path, "loop_current.txt"), "a") as handle:
+    write_both(tmp_path, (1, 1))
+    with open(os.path.join(tmp_path, "loop_output_current.txt"), "a") as handle:
         handle.write("1e9 nan? 0\n")
     with pytest.raises(loopgain.MeasurementError):
         loopgain.main(str(tmp_path))
 
 
 def test_missing_column_fails(tmp_path):
-    vx, vy, into_vout = probe_data(FREQUENCY)
-    write_runs(tmp_path, FREQUENCY, vx, vy, into_vout)
-    path = os.path.join(tmp_path, "loop_voltage.txt")
+    write_both(tmp_path, (1, 1))
+    path = os.path.join(tmp_path, "loop_main_voltage.txt")
     text = open(path).read().replace("vy_im", "vz_im", 1)
     open(path, "w").write(text)
     with pytest.raises(loopgain.MeasurementError):
@@ -147,14 +172,14 @@ def test_command_exits_non_zero_without_data(tmp_path):
     assert "phase_margin_deg" not in result.stdout
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI, which installs ngspice")
 def test_probe_in_ngspice_matches_the_known_loop(tmp_path):
     shutil.copy(os.path.join(ROOT, "tests", "cases", "tian_known.sp"), tmp_path)
     result = subprocess.run(["ngspice", "-b", "tian_known.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    voltage = loopgain.read_columns(os.path.join(tmp_path, "loop_voltage.txt"), ["vx_re", "vx_im", "vy_re", "vy_im"])
-    current = loopgain.read_columns(os.path.join(tmp_path, "loop_current.txt"), ["ip_re", "ip_im"])
+    voltage = loopgain.read_columns(os.path.join(tmp_path, "loop_output_voltage.txt"),
+                                    ["vx_re", "vx_im", "vy_re", "vy_im"])
+    current = loopgain.read_columns(os.path.join(tmp_path, "loop_output_current.txt"), ["ip_re", "ip_im"])
     gain = loopgain.loop_gain(voltage["vx_re"] + 1j * voltage["vx_im"], voltage["vy_re"] + 1j * voltage["vy_im"],
                               -(current["ip_re"] + 1j * current["ip_im"]))
     margin, crossing, _ = loopgain.phase_margin(voltage["frequency"], gain)

@@ -21,12 +21,12 @@ let vx_re = real(v(drive))
 let vx_im = imag(v(drive))
 let vy_re = real(v(vout))
 let vy_im = imag(v(vout))
-wrdata loop_voltage.txt vx_re vx_im vy_re vy_im
+wrdata loop_output_voltage.txt vx_re vx_im vy_re vy_im
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 10 1g
 let ip_re = real(i(vprobe))
 let ip_im = imag(i(vprobe))
-wrdata loop_current.txt ip_re ip_im
+wrdata loop_output_current.txt ip_re ip_im
 .endc
 .end
