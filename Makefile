@@ -1,10 +1,13 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/colza_rail.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all setup cosim step sim test unit signoff pending plot clean
+.PHONY: all setup cosim step sim test unit signoff pending plot mismatch crossings fda-values clean
 
-all: cosim
+all: cosim gds
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -14,10 +17,10 @@ include mk/logic.mk
 cosim: build/colza_seq_cosim.so
 
 # main job: the load step at one corner
-step: setup
-	signoff sim $(CONFIG) step --corner $(CORNER)
+step: setup gds
+	signoff sim $(CONFIG) step --corner $(CORNER) --samples 0
 
-sim: cosim
+sim: cosim gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
@@ -25,16 +28,66 @@ unit:
 
 test: setup unit logic-test
 
-signoff: cosim
+signoff: cosim gds
 	signoff run $(CONFIG)
 
-# doc/step_typical.png, generated from the step bench at typical
-plot: step
-	$(PYTHON) scripts/plot_step.py build/signoff/colza_rail.sim.step/spec/step/$(CORNER)/step_wave.txt \
-		doc/step_$(CORNER).png "step bench, $(CORNER) corner, schematic (make plot)"
+# longer sweeps, run outside CI; doc/mismatch.rst and doc/notes.rst record their results
+MISMATCH_SAMPLES ?= 50
+CROSSINGS := slow_hot fast_low_hot fast_high_cold slow_bcs fast_wcs
+
+mismatch: cosim gds
+	mkdir -p build/sweeps
+	signoff sim $(CONFIG) step loop testcell accuracy --corner slow_cold --samples $(MISMATCH_SAMPLES) \
+		--out build/sweeps/mismatch | tee build/sweeps/mismatch.log
+
+crossings: cosim gds
+	mkdir -p build/sweeps
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/sweeps/colza_crossings.toml ea_gain step disable startup testcell \
+			--corner $$corner --out build/sweeps/crossings.$$corner || exit 1; \
+	done | tee build/sweeps/crossings.log
+
+fda-values:
+	mkdir -p build/sweeps
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim --schematic signoff/sweeps/colza_values.toml fda_values --corner $$corner \
+			--out build/sweeps/values.$$corner || exit 1; \
+	done | tee build/sweeps/fda_values.log
+
+# doc/step_corners.png: vout and the gate at 85 C at each corner, from the step bench
+STEP_PLOT_RUNS := $(foreach corner,typical slow_cold fast_hot,build/sweeps/plot.$(corner)/spec/step/$(corner)_temp_85/step_wave.txt)
+
+plot: setup cosim gds
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim $(CONFIG) step --corner $$corner --samples 0 --out build/sweeps/plot.$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_step.py doc/step_corners.png \
+		"step bench at 85 C, colza_ea and colza_fda extracted, other blocks schematic (make plot)" $(STEP_PLOT_RUNS)
 
 pending:
 	@cat signoff/pending
+
+# drawn blocks: one KLayout script a block writes build/gds/BLOCK.gds
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/colza_*.py))
+
+# LU.b and wide-metal space on every drawn block
+.PHONY: rules
+rules: gds
+	@test -n "$(LAYOUT_BLOCKS)" || { echo "rules: no drawn block under layout/" >&2; exit 1; }
+	$(PYTHON) layout/rules.py $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+
+.PHONY: gds layout-plots
+gds: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@
+
+layout-plots: $(LAYOUT_BLOCKS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON) layout/plot.py $< $@
 
 clean:
 	rm -rf build spec
