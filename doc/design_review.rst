@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the
 specification, the plan and the kit's files, and who worked failing cases
-by hand. A second reading of the plan added cases S1 to S4. The table
+by hand. A second reading of the plan added cases S1 to S4, and a review
+of the first cut's netlists and waveforms added F1 to F10. The table
 keeps each finding with its fix and the test or run that covers it now.
 A row is open where its test does not run yet or its figure is not met,
 and signoff/pending lists it.
@@ -103,10 +104,11 @@ and signoff/pending lists it.
      - The step and model rows judge schematics, so layout capacitance on
        the detector and mirror nodes can move a 185 mV undershoot past
        200 mV with every row met.
-     - Once drawn, the step and model benches load the extracted
-       colza_ea and colza_fda at every corner, label their figures as
-       extracted, and print none if a netlist is missing.
-     - Not built yet (layout), listed in signoff/pending.
+     - colza_ea and colza_fda are drawn, and every row of colza_rail.toml
+       simulates both extracted. colza_ea.toml and colza_fda.toml hold
+       the undershoot of each block extracted alone, with DRC and LVS.
+     - undershoot rows of colza_ea.toml and colza_fda.toml; every row of
+       colza_rail.toml. The model bench is not built yet.
    * - S3 fired undefined
      - serious
      - A fired latch set by the fire input passes a part whose sink is
@@ -125,3 +127,78 @@ and signoff/pending lists it.
        divider, Cc, Cf, test cell and load on the sensing side.
      - phase_margin; a known loop through the same probe in
        tests/test_loopgain.py.
+   * - F1 release ringing
+     - serious
+     - After the 20 to 0.1 mA edge vout rang at about 1.6 MHz with 7 or 8
+       crossings (ring ratio 0.95 to 1.3). The reverse path drove the gate
+       past its final value, and the dip detector answered the falling
+       output.
+     - A 1/27 replica of the pass device in series with the reverse-path
+       pull-up, so that the pull-up fades as the pass current nears the
+       load.
+     - ring_apply, ring_release, settle_apply, settle_release at -40 and
+       85 C at every corner, and their mismatch rows.
+   * - F2 undershoot window
+     - moderate
+     - undershoot_mv read 5 to 25 us only and missed the 123 mV dip after
+       the release at slow_cold, 85 C.
+     - Undershoot and overshoot read the whole run after the first edge.
+     - undershoot, overshoot, undershoot_mismatch, overshoot_mismatch.
+   * - F3 main loop margin
+     - serious
+     - The loop bench broke the loop at vout only, where the 1 and 20 mA
+       crossover is the local Miller loop.
+     - A second Tian break at fb. The bench prints both margins and unity
+       gains, and phase_margin_deg is the smaller margin.
+     - phase_margin, phase_margin_mismatch; two loops of unequal margin
+       in tests/test_loopgain.py, in both orders.
+   * - F4 detector loop stability
+     - serious
+     - The detectors are class B and off at every operating point, so no
+       small-signal run sees their loop.
+     - The decay after both edges stands for its margin (F7). Device
+       values during the dip are recorded for the analysis, with the
+       zeros they place.
+     - ring rows; make fda-values, recorded in the design notes.
+   * - F5 test sink at its floor
+     - moderate
+     - 20.23 mA at slow_cold against a 20 mA floor.
+     - Level re-centred near 22.4 mA (see F8).
+     - test_sink_current at -40 and 85 C and test_sink_current_mismatch.
+   * - F6 damping against undershoot slack
+     - serious
+     - Each ns of delay in the dip path costs about 10 mV, and slow_cold,
+       85 C left under 2 ns for extracted wiring.
+     - Cure on the rise side (F1), bottom plates of Cf and Cr on vout,
+       a short x15 gate mirror that loads d18 less.
+     - undershoot on the schematic at every corner and under mismatch;
+       undershoot rows of colza_ea.toml and colza_fda.toml extracted.
+   * - F7 detector margin from .ac
+     - moderate
+     - Any .op that shows the detector conducting has altered the cell.
+     - Ring ratio row of 0.23 (45 deg) with a design budget of 0.13.
+     - ring_apply, ring_release and their mismatch rows.
+   * - F8 test sink spread
+     - serious
+     - rppd's spread and temperature coefficient gave 19.88 mA with 578 ns
+       edges at ss, 85 C and 25.17 mA with 366 ns at ff, -40 C.
+     - Five sink segments switched 100 ns apart on the 10 MHz clock by
+       the sequencer, each with a slewed gate, and a level centred near
+       22.4 mA with rppd's temperature coefficient cancelled.
+     - test-cell rows at -40 and 85 C at every corner, their mismatch
+       rows, test_mode.
+   * - F9 disable under load
+     - serious
+     - With en low under load the dip mirror held the gate down against
+       the gate pull-up, and vout stayed at 0.82 to 1.01 V.
+     - A buffered enable in the error amplifier, the detector bias
+       emptied when disabled, and a switch that opens the dip detector's
+       source whenever the bias is absent.
+     - disable_gate at -40 and 85 C at every corner.
+   * - F10 CI time
+     - moderate
+     - A 45 us step run took about 62 CPU-seconds, too long for mismatch
+       in CI.
+     - Step deck of 16 us, 10 mismatch samples a temperature in CI and 50
+       in make mismatch.
+     - CI time in each closing note; doc/mismatch.rst.

@@ -93,3 +93,179 @@ run gives 109.9 mV. The stronger pull-up overshoots the gate after the
 release, so the output then dips to 1.077 V there (123 mV below
 nominal), where it dipped about 80 mV before. No row measures that dip
 yet; it stays inside the undershoot limit.
+
+Release ringing
+---------------
+
+After the 20 to 0.1 mA edge the output rang at about 1.6 MHz with seven
+or eight crossings at every corner. In the step bench at typical the
+overshoot detector's mirror node d21 conducted from 25.07 to 25.69 us of
+the former 45 us deck and drove the gate to 1.6 V, above its final
+1.22 V. The pass device was then off while the reverse path still sank
+current from vout, vout fell at about 0.5 V/us, and the dip detector
+read the slope as a dip while vout was still above 1.2 V. d18 and d21
+then took turns three times. The ring ratio (largest opposite excursion
+over the first peak, both from the final value) was 1.09 to 1.30 at
+typical. A 1/27 replica of the pass device (xrise_replica) now sits in
+series with the reverse-path pull-up xm23, so that the pull-up fades as
+the pass current falls towards the load and the gate no longer passes
+its final value. The ratio is 0.07 to 0.10 at typical. A 1/100 replica
+cured the ringing as well but let the overshoot reach 228 mV at typical
+and 85 C, and a 1/16 replica left a ratio of 0.20.
+
+Undershoot slack spent by the repairs
+-------------------------------------
+
+The switch that opens the dip detector while unbiased (see below) and the
+other repairs raised the undershoot at slow_cold and 85 C from 182 to
+185 mV, against the 170 mV kept on the schematic for the extracted
+wiring. Doubling the injection into vout gained under 2 mV, which showed
+that the delay before d18 rises, not the mirror gain, sets the dip. The
+mirror xm19, xm20 and xm24 now uses 0.45 um devices, which cuts the gate
+area on d18 by more than half, and the gate pull-down is x15. The
+undershoot at slow_cold and 85 C is 161.5 mV. A x20 pull-down gave
+157.4 mV, but at fast_hot and 85 C the output then bounced 25 mV above
+its final value after the dip, a ring ratio of 0.23 against the 0.23
+row, so x15 was kept (ratio 0.03 there).
+
+Regulator left on by the detector when disabled
+-----------------------------------------------
+
+With en low under 20 mA the output stayed at 0.82 to 1.01 V for
+microseconds. Two causes were found in the disable bench. The error
+amplifier's enable shifter is ratioed with a 40 um long pull-up, and the
+shifter node also drove the 40 um2 gate of the bias start-up pull-up, so
+en_n took 0.5 us to rise. An inverter (en_off) now buffers it, and the
+disable path acts within tens of nanoseconds. Then, once the bias was
+gone, the detector's offset sink no longer held the dip mirror off while
+sp followed the falling output, so xm20 held the gate down against the
+gate pull-up. The dip detector's source now goes through xdip_switch,
+opened by the disarm node, and the error amplifier empties the detector
+bias node when disabled (xsteer_off), because the bias diode alone let
+it decay over microseconds and disarm flipped 1 us late at slow_cold and
+85 C. The gate is within 3.1 mV of vin 1 us after en falls at every
+corner.
+
+A clamp that held d18 low was not used, because the dip detector
+sources milliamperes once sp has followed a collapsing output, and a
+switch strong enough to hold d18 would load it. A clamp on sp driven
+through an inverter from disarm, and an inverter chain between disarm
+and the switch, each made ngspice's operating point fail (gmin and
+source stepping) at slow_cold and fast_hot, as the first arming clamp
+did.
+
+Operating point lost in some mismatch samples
+---------------------------------------------
+
+With the repaired detector, one of ten mismatch samples of the step at
+typical, -40 C and 1.6 V failed gmin and source stepping. ngspice then
+took the operating point from its default 10 us of transient, which
+ends inside the 9 us soft-start, and the bench printed no figure because
+the detector bias was still off. The configurations now set the
+transient operating point to 40 us, so that a failed operating point
+ends after the soft-start at every corner. The alive checks of every
+deck still refuse a run that did not settle.
+
+Detector loop values during the dip
+-----------------------------------
+
+The detector loop is open at every operating point, so its device values
+are taken during the step. ``make fda-values`` runs
+benches/fda_values.sp on the schematic (the deck reads device parameters
+by instance name) and reads each value at the bottom of the dip after the
+0.1 to 20 mA edge. r20 is the output resistance of the gate pull-down
+xm20, and the gate-drain capacitance of the pass device is its intrinsic
+part plus its overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - dip at (ns)
+     - gm18 (uS)
+     - gm20 (uS)
+     - r20 (kOhm)
+     - gm of pass (mS)
+     - Cgd / Cgs of pass (pF)
+     - 1/(2 pi r20 Cf) (MHz)
+     - gm/(2 pi Cgd) (GHz)
+     - gm/(2 pi (Cc + Cgd)) (MHz)
+   * - typical, -40 C
+     - 42.9
+     - 228
+     - 1127
+     - 36.7
+     - 18.4
+     - 0.268 / 1.86
+     - 2.16
+     - 10.9
+     - 285
+   * - typical, 85 C
+     - 47.5
+     - 179
+     - 966
+     - 41.3
+     - 16.4
+     - 0.268 / 1.74
+     - 1.92
+     - 9.7
+     - 254
+   * - slow_cold, 85 C
+     - 52.3
+     - 177
+     - 946
+     - 37.2
+     - 16.9
+     - 0.263 / 1.73
+     - 2.13
+     - 10.3
+     - 262
+   * - fast_hot, -40 C
+     - 38.3
+     - 228
+     - 1146
+     - 37.8
+     - 17.6
+     - 0.278 / 1.90
+     - 2.10
+     - 10.1
+     - 273
+
+At rest gm18 is 40 to 61 uS. With Cf of 2.0 pF the left-half-plane zero
+1/(r20 Cf) falls near 2 MHz at every corner, below the 10 MHz or so at which the
+dip loop rings after the applied edge at fast_hot. The gate-drain zero of
+the pass device alone lies near 10 GHz, so the right-half-plane zero that
+matters is the one of Cc and Cgd together, at 240 to 300 MHz. These values
+come from the schematic, not from the extracted layout.
+
+Disable slowed by the drawn wiring
+----------------------------------
+
+With colza_ea drawn, the crossing at ss, 1.6 V and 85 C missed the
+disable row (gate 1.14 V below vin 1 us after en fell). The extracted
+shifter node en_n carries 58 fF of wiring, and its 40 um long pull-up
+took 0.55 us to raise it. The pull-up is now 10 um long, and the same
+run gives 41 mV. The detector's disarm pull-up was shortened from 20 to
+10 um at the same time, but at ff, 2.0 V and -40 C it then matched the
+3 uA bias copy, disarm settled half way, the overshoot detector stayed
+clamped while the dip switch conducted, and the overshoot reached 585 mV.
+That pull-up is back at 20 um.
+
+Drawing the error amplifier and the detector
+--------------------------------------------
+
+The first LVS run of colza_ea shorted pbias to vss, because the row
+heights assumed 8 um fingers while xdown_out has 10 um fingers, and its
+source strap reached into the channel above. The rows now follow the
+tallest finger. The kit's DRC then found p+ areas more than 20 um from a
+well tie in the long pull-ups and wide wells (LU.a), and every well group
+now has an n+ tie strip along its top.
+
+In colza_fda the rhigh PCell's l is the length of one segment, and the
+extraction adds 1.18 um for each bend, so 14 segments of 35.7 um
+extracted as 515 um and LVS failed. Segments of 34.62 um give 500.02 um.
+The extracted netlist keeps l=34.62u b=13, which the kit's model reads
+as about 493.5 um, so the bias resistors simulate about 1.3% below the
+schematic's. The extracted wiring on d18 and sp is 46 and 44 fF, against
+the 5 and 15 fF that the schematic estimated, and the drawn detector adds
+3.4 to 4.8 mV of undershoot at every corner.
