@@ -269,3 +269,143 @@ as about 493.5 um, so the bias resistors simulate about 1.3% below the
 schematic's. The extracted wiring on d18 and sp is 46 and 44 fF, against
 the 5 and 15 fF that the schematic estimated, and the drawn detector adds
 3.4 to 4.8 mV of undershoot at every corner.
+
+Test sink level and edges
+-------------------------
+
+rppd's sheet spread (234 to 286 ohm/sq) and its temperature coefficient
+put the RC-slewed sink at 19.88 mA with 578 ns edges at ss and 85 C and
+at 25.17 mA with 366 ns at ff and -40 C. Mixing in rhigh cancelled the
+coefficient, but rhigh's own spread (1020 to 1700 ohm/sq) raised the
+corner ratio to 1.25, no better than rppd alone. The reference resistor
+is now twelve short rppd units in series. In the kit's model about 15%
+of a short unit is end resistance, which falls 950 ppm/K and has no
+corner spread, so it cancels the body's rise and narrows the spread to a
+ratio of about 1.19. This rests on the kit's end-resistance model, and
+the contacts' own spread on silicon is not modelled.
+
+The sink is five equal segments that the sequencer switches 100 ns apart
+on the 10 MHz clock. With each segment's ramp short or symmetric, the 10
+to 90% time was exactly 400 ns, the lower edge of the window, and a gate
+discharged to vss gave a fall of 400.0 ns. Each gate now charges through
+an RC and discharges into its mirror diode, so both edges have a slow
+tail (425 to 450 ns). Switching each copy's drain on and off coupled into
+the reference and shortened the rise to 398 ns at ss and 85 C, so each
+copy is steered between its diode and a dump diode at nearly the same
+voltage. That costs 0.8 to 0.9 mA from vin while test_en is high. The
+rise switch first had its well at vin, which slowed the edge at 2.0 V to
+502 ns in the test-mode run at slow_cold. Its well is now on its source.
+
+In ten mismatch samples the first sizing fell 2.1% low, mostly from the
+0.5 by 1.5 um diode degeneration resistor and 1 um long pMOS copies.
+Four 2 by 1.5 um units a diode, 2 um long copies and a larger reference
+pair bring the worst of ten samples to 1.3% low. The level at slow_cold
+is then 20.2 to 20.5 mA, close to the 20 mA floor, and at fast_hot up to
+24.5 mA, so a higher centre would spend the upper margin instead.
+
+One mismatch run of the test-cell deck (typical, -40 C, 1.6 V) once
+stopped with "timestep too small" as the fired latch flipped, and ran
+through outside signoff. The deck now loads uv_flag, ov_flag and fired
+with 20 fF as the sequencer's inputs would, and the stop has not been
+seen again. Its cause is not proven.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow, by ``make crossings`` (configuration
+signoff/sweeps/colza_crossings.toml), with colza_ea and colza_fda
+extracted and the other blocks as schematic. slow_hot is ss, 1.6 V,
+85 C, wcs; fast_low_hot ff, 1.6 V, 85 C, bcs; fast_high_cold ff, 2.0 V,
+-40 C, bcs; slow_bcs ss, 1.6 V, -40 C, bcs; fast_wcs ff, 2.0 V, 85 C,
+wcs. Every row was met. Before the enable shifter's pull-up was
+shortened, disable_gate missed at slow_hot (1.14 V) and fast_low_hot
+(0.24 V), as the notes on the drawn wiring say.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_hot
+     - fast_low_hot
+     - fast_high_cold
+     - slow_bcs
+     - fast_wcs
+   * - ea_dc_gain (at least 46 dB)
+     - 58.8
+     - 58.8
+     - 62.0
+     - 60.2
+     - 60.2
+   * - undershoot (at most 200 mV)
+     - 164.1
+     - 142.2
+     - 105.9
+     - 127.6
+     - 140.1
+   * - overshoot (at most 200 mV)
+     - 158.4
+     - 145.5
+     - 108.8
+     - 115.7
+     - 151.5
+   * - ring_apply (at most 0.23)
+     - 0.000
+     - 0.020
+     - 0.000
+     - 0.000
+     - 0.013
+   * - ring_release (at most 0.23)
+     - 0.084
+     - 0.060
+     - 0.076
+     - 0.100
+     - 0.058
+   * - settle_release (at most 3 us)
+     - 1.18
+     - 1.37
+     - 1.12
+     - 0.39
+     - 1.78
+   * - disable_gate (at most 0.1 V)
+     - 0.041
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.001
+   * - startup_time (at most 20 us)
+     - 13.3
+     - 8.6
+     - 8.6
+     - 10.3
+     - 11.8
+   * - startup_peak (at most 1.32 V)
+     - 1.199
+     - 1.199
+     - 1.199
+     - 1.197
+     - 1.199
+   * - test_sink_current (20 to 25 mA)
+     - 20.46
+     - 24.40
+     - 24.38
+     - 24.15
+     - 20.65
+   * - test_sink_rise (400 to 500 ns)
+     - 433
+     - 425
+     - 422
+     - 419
+     - 437
+   * - test_sink_fall (400 to 500 ns)
+     - 447
+     - 437
+     - 435
+     - 432
+     - 452
+   * - test_self_check, test_fired
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
