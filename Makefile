@@ -80,7 +80,7 @@ rules: gds
 .PHONY: gds layout-plots
 gds: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@
 
