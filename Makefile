@@ -80,14 +80,18 @@ rules: gds
 .PHONY: gds layout-plots
 gds: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed modules to fixed names in
+# the temporary folder and deletes them after loading, so two KLayout runs at
+# once (parallel make, or fault builds side by side) would take each other's
+# files. Each run gets a private temporary folder.
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@
+	tmp=$$(mktemp -d) && { TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@; rc=$$?; rm -rf $$tmp; exit $$rc; }
 
 layout-plots: $(LAYOUT_BLOCKS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON) layout/plot.py $< $@
+	tmp=$$(mktemp -d) && { TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON) layout/plot.py $< $@; rc=$$?; rm -rf $$tmp; exit $$rc; }
 
 clean:
 	rm -rf build spec

@@ -409,3 +409,16 @@ shortened, disable_gate missed at slow_hot (1.14 V) and fast_low_hot
      - 1, 1
      - 1, 1
      - 1, 1
+
+Fault build lost the kit's preprocessed PCell module
+----------------------------------------------------
+
+Failure: a fault build (``make gds`` in a patched copy) stopped with
+``FileNotFoundError: .../via_stack_code_pre.py`` in the temporary folder, so the
+fault ea_bias_cut was not judged at all.
+
+Cause: the kit's KLayout PCell library writes each preprocessed module to a fixed
+name in the temporary folder, loads it and deletes it. Two KLayout runs at once,
+here two fault builds side by side, delete each other's files.
+
+Fix: the Makefile gives every KLayout run its own temporary folder (TMPDIR).
