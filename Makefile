@@ -13,6 +13,9 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 cosim: build/colza_seq_cosim.so
 

@@ -27,5 +27,15 @@ if $alive
 else
   echo "no figure: regulator not alive at the operating point"
 end
+
+* rejection curve for the datasheet
+if $alive
+  set wr_singlescale
+  set wr_vecnames
+  ac dec 20 10 100meg
+  let vout_re = real(v(vout))
+  let vout_im = imag(v(vout))
+  wrdata psrr_sweep.txt vout_re vout_im
+end
 .endc
 .end

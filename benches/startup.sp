@@ -15,11 +15,15 @@ xrl vout 0 0 rsil w=10u l=85u
 .control
 set num_threads=1
 save v(vout) v(xdut.ibias)
+save v(en)
 tran 5n 40u
 meas tran t95 when v(vout)=1.14 rise=1
 meas tran peak max v(vout) from=1u to=40u
 meas tran vend find v(vout) at=40u
 meas tran ibias_end find v(xdut.ibias) at=40u
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vout) v(en)
 if abs(vend - 1.2) lt 0.036 and ibias_end gt 0.3
   let t95_us = 1e6*(t95 - 1u)
   echo "t95_us = $&t95_us"

@@ -422,3 +422,33 @@ name in the temporary folder, loads it and deletes it. Two KLayout runs at once,
 here two fault builds side by side, delete each other's files.
 
 Fix: the Makefile gives every KLayout run its own temporary folder (TMPDIR).
+
+Model missed the undershoot by 18% at every corner
+--------------------------------------------------
+
+Failure: the first real-number model, with a plain exponential detector
+and a first-order mirror pole, gave an undershoot 18% below the
+transistors at every corner.
+
+Cause: in the detector's block deck the dip mirror stays off until its
+input node d18 has charged to the mirror's threshold, and then turns on
+sharply. A first-order pole starts the pull-down too early.
+
+Fix: each detector in the model carries a turn-on charge (25 to 35 fC,
+fitted from the same block deck) that its excess current must deliver
+before the mirror conducts. The error fell to 0.05 to 4.5%.
+
+Planted fault for the model
+---------------------------
+
+Halving the dip mirror's gate pull-down (x15 to x7.5) was tried first as
+the planted circuit fault of the model. It raised the transistors'
+undershoot at typical from 134.6 to 140.4 mV and the model's from 136.9
+to 142.5 mV, and the model's error stayed at 1.6%. The model follows the
+slip, but no row reaches it, because the detector loop makes up most of
+the lost gain. The model's fault is therefore the cut gate path
+(fda_gate_path_cut), which raises the model's own undershoot to 212.9 mV
+at typical against the 200 mV limit of the model_undershoot row, and the
+transistors' to 611.8 mV. The model does not follow that fault closely
+(its dip fit leaves a 98.5% misfit and its error is 65%), because it has
+no form for a detector without a gate output.

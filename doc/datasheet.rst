@@ -1,0 +1,825 @@
+colza-rail
+==========
+
+1.2 V output-capacitorless LDO with a fast detector amplifier, IHP SG13G2
+-------------------------------------------------------------------------
+
+colza-rail makes 1.2 V for the analog and synthesizer domain of a
+transceiver from a 1.6 to 2.0 V input, from -40 to 85 C, with the
+domain's own 200 pF of on-chip capacitance as its only output
+capacitance. A symmetrical current-mirror OTA drives the gate of a PMOS
+pass device directly, so the gate swings nearly from rail to rail, and a
+10 pF Miller capacitor from the output to the gate sets the dominant
+pole. The main loop is slow at light load, so a fast detector amplifier
+(FDA) carries the 0.1 to 20 mA load step. A 2 pF coupling capacitor
+senses a dip at the output, a detector transistor in weak inversion turns
+it into current, and a current mirror pulls the pass gate down and
+injects current into the output. An overshoot detector of the same form
+pulls the gate up. Both detectors are class B, so they add no rest
+current to the output.
+
+A test cell with a five-segment load sink, two window comparators and
+their flag latches lets the sequencer colza_seq check the load step on
+the tester and return one pass/fail bit. Every MOS device is sg13_hv,
+because every block sits on the input rail. colza_ea and colza_fda are
+drawn, and every figure below simulates them extracted from their
+layout unless it says otherwise.
+
+Block diagram
+-------------
+
+::
+
+     vref ──►┌────────────┐  gate   ┌──────────────┐ drain
+     en ────►│  colza_ea  │────────►│  colza_pass  │──────┐
+             │ OTA, bias, │◄── fb ──│ PMOS, Cc,    │      │ vout
+             │ soft-start │         │ divider      │      ├──────► domain (200 pF)
+             └─────┬──────┘         └──────▲───────┘      │
+                   │ ibias                 │ gate         │
+             ┌─────▼──────┐  pull down/up  │              │
+             │ colza_fda  │────────────────┘              │
+             │ Cf, Cr,    │◄──────── sense ───────────────┤
+             │ detectors  │───────── inject ─────────────►┤
+             └────────────┘                               │
+     test_en check fire clear ──►┌────────────┐◄──────────┘
+     thr_lo thr_hi ─────────────►│ colza_test │──► uv_flag ov_flag fired ──► colza_seq ──► pass
+                                 └────────────┘
+
+Pins
+----
+
+.. list-table:: colza_ldo
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vin
+     - supply
+     - 1.6 to 2.0 V
+     - input rail, source of the pass device
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - vout
+     - output
+     - 1.2 V
+     - regulated output
+   * - vref
+     - input
+     - 0.6 V
+     - reference, from the chip's bandgap
+   * - en
+     - input
+     - vdig
+     - enable, high to regulate
+   * - vdig
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the test cell's input shifters and flag outputs
+   * - test_en
+     - input
+     - vdig
+     - powers the test cell's comparators and reference
+   * - check
+     - input
+     - vdig
+     - swaps both comparators' inputs, so both flags must set
+   * - fire0 to fire4
+     - input
+     - vdig
+     - each switches one fifth of the load sink
+   * - clear
+     - input
+     - vdig
+     - clears the three flag latches
+   * - thr_lo, thr_hi
+     - input
+     - 1.0 V, 1.4 V
+     - comparator thresholds, from the bench or the chip's reference
+   * - uv_flag
+     - output
+     - vdig
+     - set when vout fell below thr_lo since the last clear
+   * - ov_flag
+     - output
+     - vdig
+     - set when vout rose above thr_hi since the last clear
+   * - fired
+     - output
+     - vdig
+     - set when the sink carried its full current
+
+.. list-table:: colza_seq
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz test clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts one test run
+   * - uv_flag, ov_flag, fired
+     - input
+     - from colza_test, synchronised by two flip-flops
+   * - test_en, check, clear, fire[4:0]
+     - output
+     - to colza_test
+   * - done
+     - output
+     - high once the run has ended, until the next start
+   * - pass
+     - output
+     - the verdict, valid while done is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Input voltage vin
+     - 1.6
+     - 1.8
+     - 2.0
+     - V
+   * - Logic supply vdig
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0.1
+     -
+     - 20
+     - mA
+   * - Load capacitance (on-chip cap_cmim)
+     -
+     - 200
+     -
+     - pF
+   * - Reference vref
+     -
+     - 0.6
+     -
+     - V
+   * - Test clock
+     -
+     - 10
+     -
+     - MHz
+
+The corners are typical (tt, 1.8 V, 27 C, vdig 1.2 V), slow_cold (ss,
+1.6 V, -40 C, wcs passives, vdig 1.08 V) and fast_hot (ff, 2.0 V, 85 C,
+bcs passives, vdig 1.32 V). Rows that name a temperature or an input
+voltage are run at each of them at every corner.
+
+Electrical characteristics
+--------------------------
+
+The typical column is the typical corner at 27 C (at -40 and 85 C where
+the row is not run at 27 C), and the worst column the worst over the
+three corners and every temperature and input voltage that the row
+names. All come from the last ``signoff run signoff/colza_rail.toml``
+(``.ci/run``), with colza_ea and colza_fda extracted from their layout
+and colza_pass and colza_test as schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+   * - Undershoot
+     - 0.1 to 20 mA in 500 ns
+     - 134.6 mV
+     - 164.1 mV (slow_cold, 85 C)
+     - at most 200 mV
+   * - Overshoot
+     - 20 to 0.1 mA in 500 ns
+     - 114.8 to 151.2 mV
+     - 158.4 mV (slow_cold, 85 C)
+     - at most 200 mV
+   * - Phase margin
+     - 0, 1 and 20 mA, both loop breaks
+     - 60.1 deg (0 mA)
+     - 59.6 deg (slow_cold, 0 mA, 27 C)
+     - at least 45 deg
+   * - Start-up time
+     - enable to 95% of 1.2 V, 20 mA
+     - 10.2 to 11.3 us
+     - 15.0 us (slow_cold, 1.6 V)
+     - at most 20 us
+   * - Start-up peak
+     - 20 mA
+     - 1.199 V
+     - 1.199 V (fast_hot, 2.0 V)
+     - at most 1.32 V
+   * - Output error, untrimmed
+     - 20 mA, 1.6 V, slow corner, 50 mismatch samples at -40 and 85 C
+     -
+     - 0.95% (85 C)
+     - at most 3%
+   * - Supply rejection
+     - 1 kHz, 20 mA, 1.8 V
+     - 45.3 dB
+     - 42.8 dB (slow_cold, 85 C)
+     - at least 40 dB
+   * - Quiescent current
+     - typical, 1.8 V, no load, test cell off
+     - 40.3 uA
+     -
+     - at most 80 uA
+   * - Test-mode verdict
+     - whole circuit with the sequencer, 1.6 and 2.0 V
+     - pass
+     - pass at every corner
+     - pass
+   * - Error amplifier DC gain
+     -
+     - 60.3 dB
+     - 60.1 dB
+     - at least 46 dB
+   * - Ring ratio after each edge
+     - second peak over first, from the final value
+     - 0.008, 0.068 (85 C)
+     - 0.103, 0.091
+     - at most 0.23
+   * - Settling after each edge
+     - from the end of the edge to within 12 mV (1%) of the final value
+     - 0.23, 1.53 us (85 C)
+     - 0.74, 1.53 us
+     - at most 3 us
+   * - Detector rest current into vout
+     - 
+     - 0.002 uA
+     - 0.002 uA
+     - at most 1 uA
+   * - Gate after disable
+     - 1 us after en falls, 20 mA, below vin by
+     - 0.001 V
+     - 0.041 V
+     - at most 0.1 V
+   * - Test sink current
+     - all five segments
+     - 22.3 mA
+     - 20.46 to 24.47 mA
+     - 20 to 25 mA
+   * - Test sink edges
+     - 10 to 90%, rise and fall
+     - 426, 441 ns
+     - 421.7 to 447.4 ns
+     - 400 to 500 ns
+   * - Test cell off current
+     - test_en low
+     - 0.017 uA
+     - 0.020 uA
+     - at most 0.5 uA
+
+Rows that name no temperature run at the corner's own temperature. The
+settling limit and the ring limit are the design's own, not the
+specification's.
+
+Schematic against extracted
+---------------------------
+
+The same rows with every block as schematic (``signoff sim --schematic``
+on the same benches) differ from the extracted run by a few percent. The
+extracted layout adds wiring capacitance to the detector's sense nodes,
+which slows the dip mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+   * - undershoot, worst
+     - 159.3 mV
+     - 164.1 mV
+   * - undershoot, typical
+     - 130.5 mV
+     - 134.6 mV
+   * - overshoot, worst
+     - 152.4 mV
+     - 158.4 mV
+   * - phase margin, worst
+     - 60.3 deg
+     - 59.6 deg
+   * - start-up time, worst
+     - 13.3 us
+     - 15.0 us
+   * - output error, worst sample
+     - 0.82%
+     - 0.95%
+   * - supply rejection, worst
+     - 42.7 dB
+     - 42.8 dB
+
+Mismatch
+--------
+
+With 50 fixed-seed mismatch samples at each of -40 and 85 C, at the
+slow_cold corner and 1.6 V input (``make mismatch``, extracted), every
+sample meets every row. The worst samples are an undershoot of 169.8 mV,
+an overshoot of 162.1 mV, a ring ratio of 0.131 after the release, a
+phase margin of 57.95 deg at 0 mA and a test sink of 20.18 mA. CI runs
+the same rows with 10 samples a temperature.
+
+Real-number model
+-----------------
+
+model/colza_ldo.sv is a real-number SystemVerilog model of the whole
+regulator for chip simulation. It runs in Verilator and Icarus on a fixed
+0.1 ns step. Its ports are those of colza_ldo, with vin, vout and the
+gate as real values, the load current as a real input, and the reference
+and thresholds as parameters. The error amplifier is a tanh transconductance with its
+output resistance and the two slew-boost currents, the pass device a
+table of drain current against gate and drain voltage, and each detector
+a high-pass at its coupling capacitor, an exponential detector with a
+dead zone and a turn-on charge, and a mirror pole that drives the gate
+and vout. Cc, the gate capacitance, the divider and the load complete the
+output node. The test cell's five sink segments, window comparators and
+flag latches are behavioural, with the circuit's design values.
+
+The model bench (``model`` in signoff/colza_rail.toml, model/bench.py)
+fits every parameter at each corner from short block decks on the same
+netlist that sign-off simulates, so colza_ea and colza_fda are extracted.
+It then runs the model and the whole transistor circuit on the 0.1 to
+20 mA step and compares the undershoot. No parameter file is kept
+between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model undershoot
+     - Transistor undershoot
+     - Error
+     - Model overshoot
+     - Transistor overshoot
+   * - typical
+     - 136.9 mV
+     - 134.6 mV
+     - 1.7%
+     - 112.8 mV
+     - 133.0 mV
+   * - slow_cold
+     - 130.9 mV
+     - 130.8 mV
+     - 0.05%
+     - 99.1 mV
+     - 121.4 mV
+   * - fast_hot
+     - 139.8 mV
+     - 133.8 mV
+     - 4.5%
+     - 129.1 mV
+     - 144.2 mV
+
+The limit on the error is 20%. The model's release overshoot is 15 to
+22 mV below the transistors', which the bench prints but no row judges.
+The fitted detector slope (about 0.1 V) and gains are not the devices'
+own values, because only their product with the rest current is
+identified by the fit. The soft-start time, the test cell's delays and
+the sink segments are design values and are not fitted.
+
+Test mode
+---------
+
+The sequencer colza_seq runs one test of the load step on the tester and
+returns one pass/fail bit. It runs on the 10 MHz test clock, and a rising
+edge of start begins a run. Every step below is counted in clock
+periods, so the run takes exactly 16.6 us from test_en to done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Outputs
+     - Duration
+     - Read at its end
+   * - wake
+     - test_en
+     - 2 us
+     -
+   * - first clear
+     - test_en, clear
+     - 200 ns
+     -
+   * - settle
+     - test_en
+     - 400 ns
+     - uv_flag, ov_flag and fired must all be 0
+   * - self-check
+     - test_en, check
+     - 1 us
+     - uv_flag and ov_flag must both be 1
+   * - recover
+     - test_en
+     - 400 ns
+     -
+   * - second clear
+     - test_en, clear
+     - 200 ns
+     -
+   * - settle
+     - test_en
+     - 400 ns
+     - uv_flag, ov_flag and fired must all be 0
+   * - fire
+     - test_en, fire[4:0]
+     - 6 us
+     -
+   * - hold
+     - test_en
+     - 6 us
+     - fired must be 1, uv_flag and ov_flag must be 0
+
+check swaps each comparator's inputs, so a working comparator sets its
+flag during the self-check whatever vout is. fire[k] rises k clock
+periods after fire[0] and falls k periods after fire[0] falls, so both
+edges of the 20 to 25 mA sink take about 430 to 450 ns at every corner.
+The hold step lets the release overshoot reach the overvoltage
+comparator before the flags are read. The three flags are read through
+two-flop synchronisers. pass resets to 0 and is loaded only as done
+rises, with all the checks above. A start while a run is busy is
+ignored, and a new start clears done and pass.
+
+Typical performance curves
+--------------------------
+
+Every curve below simulates colza_ea and colza_fda extracted from their
+layout and the other blocks as schematic. Each plot's title names the
+make target and the run folder that made it.
+
+.. figure:: step_corners.png
+
+   Load step 0.1 to 20 mA and back in 500 ns at 85 C, vout and the pass
+   gate at the three corners (``make plot``, scripts/plot_step.py).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at 0, 1 and 20 mA, typical corner, 27 C, opened at
+   vout (every loop) and at fb (the main loop alone) (``make
+   datasheet-plots``, scripts/plot_curves.py).
+
+.. figure:: psrr.png
+
+   Supply rejection from 10 Hz to 100 MHz at 20 mA and 1.8 V, three
+   corners at -40, 27 and 85 C (``make datasheet-plots``).
+
+.. figure:: startup.png
+
+   Start-up under a 20 mA resistive load at the three corners, 1.6 and
+   2.0 V input (``make datasheet-plots``).
+
+The output rises in steps rather than along the soft-start ramp. The
+start-up rows (time to 95% and peak) are met at every corner, but the
+cause of the steps has not been analysed, and the internal nodes were not
+plotted for this curve.
+
+Sequencer verification
+~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench (``make logic-model-bench``, tb/colza_seq_model_tb.sv)
+runs colza_seq around the real-number model in Verilator, one run a
+case, and counts the cases whose verdict or output sequence is wrong.
+The slow part and the release overshoot are the model with its detector
+and slew boost removed, a tenth of the Miller capacitance and 10 uS of
+Gm, which lets vout cross thr_lo during the fire step or thr_hi during
+the hold. The dead sink has no sink current. The others force a flag at
+the model's output or drive reset and start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected verdict
+   * - good_part
+     - pass
+   * - slow_part
+     - fail (uv_flag during the fire step)
+   * - release_overshoot
+     - fail (ov_flag during the hold)
+   * - dead_comparator
+     - fail (uv_flag never sets in the self-check)
+   * - dead_sink
+     - fail (fired never sets)
+   * - uv_flag_stuck_high, ov_flag_stuck_high, fired_stuck_high
+     - fail (flag set before the fire step)
+   * - reset_mid_run
+     - outputs low at once, then a new run passes
+   * - second_start
+     - a start while busy is ignored, a new start clears done and pass
+
+Each case also fails on any output hazard (check with fire, a test output
+without test_en, pass without done). The reset test
+(tb/colza_seq_reset_tb.sv, Icarus) fails on any unknown output after
+reset.
+
+Sequencer implementation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+colza_seq goes through the stock OpenROAD flow on sg13g2_stdcell by one
+script (flow/run.sh, ``make flow``), to a routed and filled block of
+120.5 by 124.7 um with 186 cells, 37 of them flip-flops. The constraints
+(flow/colza_seq.sdc) are the 10 MHz clock, 20 ns input and output delays
+on every port that faces the analog blocks or the tester, and a 5%
+derate. Each cell corner is timed alone on the final routed design with
+its extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing, antenna and DRC violations
+     - 0
+     - 0
+   * - Worst setup slack (slow corner, 1.08 V, 125 C)
+     - 77.76 ns
+     - at least 0
+   * - Worst hold slack (fast corner, 1.32 V, -40 C)
+     - 0.098 ns
+     - at least 0
+
+The violation count takes the detailed router's DRC, its antenna check
+and the flow's KLayout DRC of the final GDS. It leaves out 13 density
+rules of Activ, GatPoly and Metal1 to Metal5 that are taken over
+800 by 800 um windows, which a block of this size cannot meet alone and
+which the chip's own fill settles.
+
+Detector amplifier small-signal analysis
+----------------------------------------
+
+During a dip the fast detector amplifier closes a second loop around the
+pass device. A fall of vout is coupled by Cf onto the gate of M18 (sp),
+M18 turns it into current in d18, the M19/M20 mirror pulls the pass gate
+down by 15 times that current and the M24/M25/M26 mirrors inject 20 times
+it into vout. The pass device then raises its current into vout. The
+detector is class B, so at rest this loop is open and the loop bench
+cannot see it. Its small-signal behaviour is therefore taken at the bottom
+of the dip after the 0.1 to 20 mA edge, where the detector conducts most.
+
+The analysis follows section 2.2 of "Full on-chip low dropout voltage
+regulator with an enhanced transient response for low power systems",
+which places a left-half-plane zero at 1/(r20 Cf) against the
+right-half-plane zero gmp/Cgd of the pass device. The same quantities are
+given here with this design's own device values, together with a nodal
+model of the output node that gives the loop gain, its margin and the
+damping.
+
+Device values
+~~~~~~~~~~~~~
+
+benches/fda_values.sp runs the step on the schematic and reads each
+device's operating-point values at the minimum of vout. It runs with
+``signoff sim --schematic`` because the device @-parameters are reached by
+instance name, which the extracted netlists renumber. ``make fda-values``
+runs it at every corner at -40, 27 and 85 C. Gate capacitances include
+the overlap parts, and Cgd of the pass device is its intrinsic part plus
+its overlap. Cf, Cc and the 200 pF load are taken from their geometry.
+
+.. list-table:: Values at the bottom of the dip (schematic, ``make fda-values``)
+   :header-rows: 1
+
+   * - Quantity
+     - typical, 27 C
+     - slow_cold, -40 C
+     - fast_hot, 85 C
+   * - dip after the start of the edge (ns)
+     - 45.4
+     - 47.6
+     - 42.5
+   * - gm18 (uS)
+     - 198
+     - 228
+     - 180
+   * - gm19, mirror input (uS)
+     - 74.5
+     - 91.5
+     - 62.4
+   * - gm20, gate pull-down (uS)
+     - 1057
+     - 1097
+     - 970
+   * - r20 = 1/gds20 (kOhm)
+     - 38.4
+     - 34.6
+     - 43.7
+   * - gm24 / gm26, injection mirror (uS)
+     - 155 / 1015
+     - 181 / 1066
+     - 135 / 949
+   * - gmp / gds of the pass device (mS / uS)
+     - 17.57 / 116
+     - 19.10 / 151
+     - 15.49 / 92
+   * - Cgd / Cgs of the pass device (pF)
+     - 0.268 / 1.80
+     - 0.261 / 1.84
+     - 0.277 / 1.76
+   * - sp / d18 node capacitance (fF)
+     - 235 / 51.8
+     - 235 / 53.3
+     - 238 / 50.4
+
+Cf is 2.00 pF and Cc 10.0 pF at every corner. The error amplifier's down
+boost is off at the bottom of the dip (gm of xdown_out below 0.01 uS at
+every corner and temperature), and its input pair gives only 14 to 24 uS
+from fb to the gate, so the amplifier plays no part at these frequencies.
+
+Equations
+~~~~~~~~~
+
+Above the high-pass corner of sp, 1/(2 pi Rb (Cf + Csp)) or about 47 kHz
+with Rb = 1.5 MOhm, the detector acts as a transconductance from vout to
+the pass gate:
+
+.. math::
+
+   G_d(s) = \frac{C_f}{C_f + C_{sp}} \, \frac{g_{m18} \, g_{m20}}{g_{d18} + s C_{d18}}
+
+where g_d18 is gm19 plus the conductances on d18. Its pole lies near
+240 MHz, and G_d is 2.2 to 2.5 mS. With the gate capacitance
+C_g = Cgs + Cgd + Cc plus the wiring and the drains on the gate (12.5 pF),
+the loop gain at the output node above the gate pole 1/(2 pi r20 C_g)
+(0.29 to 0.37 MHz) is approximately
+
+.. math::
+
+   T(s) \approx \frac{G_d \, g_{mp}}{s^2 C_g C_L}
+         + \frac{g_{mp} C_c}{s C_g C_L}
+         + \frac{G_i}{s C_L}
+
+The first term is the detector's path through the gate, the second the
+local Miller loop and the third the injection (G_i is about 18 gm18 times
+the coupling of Cf). The first term sets the crossing,
+sqrt(G_d gmp / (C_g C_L)) / 2 pi, or about 21 MHz at typical. Being a
+double integrator, it would leave no margin on its own, and the Miller and
+injection terms supply what margin there is.
+
+The zeros in question are
+
+.. list-table:: Zeros (schematic values)
+   :header-rows: 1
+
+   * - Zero
+     - typical, 27 C
+     - slow_cold, -40 C
+     - fast_hot, 85 C
+   * - gmp/(2 pi Cgd), right half plane
+     - 10.4 GHz
+     - 11.6 GHz
+     - 8.9 GHz
+   * - gmp/(2 pi (Cc + Cgd)), right half plane
+     - 272 MHz
+     - 296 MHz
+     - 240 MHz
+   * - 1/(2 pi r20 Cf)
+     - 2.07 MHz
+     - 2.29 MHz
+     - 1.82 MHz
+
+The zero of Cgd alone lies far above every pole of interest. The zero of
+Cc and Cgd together lies about ten times above the detector loop's
+crossing and costs it a few degrees. In this circuit Cf drives the gate
+of M18 and r20 loads the pass gate, so the two share no node. The nodal
+model therefore has no zero at 1/(r20 Cf). r20 instead forms the gate
+pole with C_g, and the phase lead of the detector's path comes from the
+Cf high-pass at sp and from the injection into vout.
+
+Loop gain and margin
+~~~~~~~~~~~~~~~~~~~~
+
+scripts/detector_loop.py builds the nodal model of vout, the drain side of
+the pass device, the gate, fb, sp, d18, the injection mirror node and the
+overshoot detector's gate from these values. It opens the model at vout
+with the same two-run probe as the loop bench (pass drain and injection
+on one side, the divider, Cc, Cf, Cr and the load on the other) and uses
+the loop bench's own combination and margin code. "Without the detector"
+keeps the same operating point and sets the detector's signal
+transconductances and its output conductances to zero, as they are at
+rest. The closed-loop poles are taken from the same model with vout
+joined.
+
+Opened at vout, the detector and Cc form a local positive loop (gate,
+vout, Cf, d18, gate), so the open-loop phase climbs through 180 deg
+instead of falling. The margin is read modulo 360 deg, and the
+closed-loop poles agree with it.
+
+.. list-table:: Output node at the bottom of the dip (``make detector-loop``)
+   :header-rows: 1
+
+   * - Corner
+     - with detector: crossing, margin
+     - closed-loop pair, damping
+     - without detector: crossing, margin
+   * - typical, 27 C
+     - 22.5 MHz, 29.4 deg
+     - 20.8 MHz, 0.27
+     - 11.1 MHz, 91 deg
+   * - slow_cold, -40 C
+     - 23.4 MHz, 32.1 deg
+     - 21.4 MHz, 0.29
+     - 12.0 MHz, 92 deg
+   * - fast_hot, 85 C
+     - 20.8 MHz, 27.3 deg
+     - 19.4 MHz, 0.25
+     - 9.8 MHz, 91 deg
+
+Without the detector the output node is held by the Miller loop alone,
+gmp Cc / (2 pi C_g C_L), about 11 MHz with a single-pole phase. The
+detector doubles the crossing and brings the margin down to 27 to 32 deg.
+
+Ringing: prediction and step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A two-pole loop with margin PM has the damping zeta for which
+PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), and its response
+to an edge swings back after the first peak by exp(-pi zeta / sqrt(1 -
+zeta^2)) of that peak. This is the ratio that the step bench reports
+(largest opposite excursion after the first dip, over the dip, both from
+the final value). The measured ratios come from
+``signoff sim signoff/colza_rail.toml step --corner typical --samples 0``
+with colza_ea and colza_fda extracted and the other blocks as schematic.
+
+.. list-table:: Ring ratio after the 0.1 to 20 mA edge
+   :header-rows: 1
+
+   * - Corner
+     - margin (deg)
+     - damping
+     - predicted ratio
+     - measured ratio (step)
+   * - typical, -40 C
+     - 31.5
+     - 0.28
+     - 0.40
+     - 0.000
+   * - typical, 27 C
+     - 29.4
+     - 0.26
+     - 0.43
+     - 0.000
+   * - typical, 85 C
+     - 28.4
+     - 0.25
+     - 0.44
+     - 0.008
+   * - slow_cold, -40 C
+     - 32.1
+     - 0.29
+     - 0.39
+     - not run
+   * - fast_hot, 85 C
+     - 27.3
+     - 0.24
+     - 0.46
+     - not run
+
+The linearised analysis predicts a ratio near 0.4 and the step shows
+almost none, so the two disagree by far more than the spread of the
+values. The reason is that the detector is class B and far from linear.
+Its small-signal gain is taken at the peak of the dip, where M18 carries
+about four times its rest current and the exponential detector's gm is
+at its highest. As soon as vout turns upward, sp follows it and M18's
+current falls back towards the 3 uA offset (a 15 mV dead zone), so the
+gate pull-down and the injection fade and then stop. The loop that the
+linear model describes is open again before the swing back above the
+final value can start. The internal nodes (d18, sp) were not plotted for
+this section, so the timing of that turn-off is inferred from the
+circuit and not measured. The recovery is left to the main loop, whose margin is 60 to 84 deg at the fb break (loop
+bench, typical, 27 C). The analysis therefore describes only the first
+quarter cycle of the dip, and the step bench, not this margin, is the
+measure of the detector loop's damping.
+
+Two further differences are known. The device values are from the
+schematic, while the step runs on the extracted blocks, where d18 and sp
+carry about 46 and 44 fF of wiring (the design notes) and the d18 pole
+falls from about 240 MHz to about 130 MHz. The release edge (0.07 to 0.09
+measured) is set by the overshoot detector and the rise replica, which
+this analysis does not model. A 20 MHz component in the step waveform has
+not been looked for.

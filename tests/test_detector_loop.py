@@ -1,0 +1,158 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import detector_loop  # noqa: E402
+from loopgain import MeasurementError, loop_gain, phase_margin  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "fda_values_typical.log")
+
+# two-pole loop: pair gm into a gate held by 200 S, pass gm into the output,
+# and Cgd from gate to drain as the only feedforward
+GM = 4000.0
+G_GATE = 200.0
+GMP = 10e-3
+GDSP = 100e-6
+CGD = 1e-12
+C_DRIVE = 0.5e-12
+CL = 200e-12
+
+
+def two_pole_elements():
+    names = ["cl", "cc", "cf", "cr", "gmp", "gdsp", "cgs", "cgd", "c_drive", "g_gate", "c_gate", "c_fb",
+             "gm18", "c_sp", "g_d18", "c_d18", "gm20", "gds20", "gds23", "gm24", "g_dinj", "c_dinj", "gm26",
+             "gds26", "c_sn", "gm_fb", "gm_ref"]
+    elements = {name: 0.0 for name in names}
+    elements.update(cl=CL, gmp=GMP, gdsp=GDSP, cgd=CGD, c_drive=C_DRIVE, g_gate=G_GATE,
+                    gm_fb=GM, gm_ref=GM, g_d18=1.0, g_dinj=1.0)
+    return elements
+
+
+def hand_gain(frequency, zero_sign=1):
+    """(gmp - s Cgd) (gm/g_gate) beta, into the drain and output impedances in parallel."""
+    s = 2j * math.pi * frequency
+    beta = 0.5
+    z_drive = 1 / (GDSP + s * (CGD + C_DRIVE))
+    z_sense = 1 / (1 / (2 * detector_loop.DIVIDER_HALF) + s * CL)
+    forward = (GMP - zero_sign * s * CGD) * GM / G_GATE * beta
+    return forward * z_drive * z_sense / (z_drive + z_sense)
+
+
+def hand_margin(zero_sign=1):
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(hand_gain(np.array([middle]), zero_sign)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    return 180 + math.degrees(np.angle(hand_gain(np.array([crossing]), zero_sign)[0])), crossing
+
+
+def model_gain(elements):
+    g, c = detector_loop.matrices(elements)
+    return loop_gain(*detector_loop.tian_runs(g, c, detector_loop.FREQUENCY))
+
+
+def test_two_pole_loop_matches_the_hand_formula():
+    gain = model_gain(two_pole_elements())
+    assert np.allclose(gain, hand_gain(detector_loop.FREQUENCY), rtol=2e-3)
+
+
+def test_two_pole_margin_and_crossing():
+    margin, crossing, _ = phase_margin(detector_loop.FREQUENCY, model_gain(two_pole_elements()))
+    expected_margin, expected_crossing = hand_margin()
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    # the right-half-plane zero costs phase; a left-half-plane one would add it
+    assert abs(hand_margin(zero_sign=-1)[0] - expected_margin) > 5
+
+
+def test_a_larger_feedforward_capacitance_lowers_the_margin():
+    elements = two_pole_elements()
+    elements["cgd"] = 4 * CGD
+    wide = phase_margin(detector_loop.FREQUENCY, model_gain(elements))[0]
+    assert wide < phase_margin(detector_loop.FREQUENCY, model_gain(two_pole_elements()))[0] - 5
+
+
+def test_zeros_by_hand():
+    elements = two_pole_elements()
+    elements.update(cc=9e-12, cf=2e-12, gds20=20e-6)
+    zeros = detector_loop.zeros(elements)
+    assert zeros["gate_drain"] == pytest.approx(10e-3 / (2 * math.pi * 1e-12), rel=1e-9)
+    assert zeros["miller"] == pytest.approx(10e-3 / (2 * math.pi * 10e-12), rel=1e-9)
+    assert zeros["lhp"] == pytest.approx(1 / (2 * math.pi * 50e3 * 2e-12), rel=1e-9)
+
+
+def test_damping_and_ring_ratio_of_known_margins():
+    assert detector_loop.damping_from_margin(45) == pytest.approx(0.4204, abs=1e-3)
+    assert detector_loop.ring_ratio(detector_loop.damping_from_margin(45)) == pytest.approx(0.233, abs=2e-3)
+    assert detector_loop.ring_ratio(detector_loop.damping_from_margin(55)) == pytest.approx(0.131, abs=2e-3)
+    assert detector_loop.damping_from_margin(95) == math.inf
+    assert detector_loop.ring_ratio(math.inf) == 0
+    with pytest.raises(MeasurementError):
+        detector_loop.damping_from_margin(-10)
+
+
+def test_closed_loop_poles_of_the_two_pole_loop():
+    elements = two_pole_elements()
+    elements.update(c_gate=1e-12, c_fb=1e-15, c_sp=1e-15, c_d18=1e-15, c_dinj=1e-15, c_sn=1e-15)
+    g, c = detector_loop.matrices(elements)
+    poles = detector_loop.closed_loop_poles(g, c)
+    assert np.all(poles.real < 0)
+
+
+def run_folder(tmp_path, text):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(text)
+    return str(folder)
+
+
+def test_case_gives_the_detector_margin(tmp_path, capsys):
+    folder = run_folder(tmp_path, open(CASE).read())
+    detector_loop.main(["--run", "typical", folder])
+    figures = {key: float(value) for key, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["typical.lhp_zero_mhz"] == pytest.approx(2.067, rel=0.01)
+    assert 10 < figures["typical.pm_with_deg"] < 60
+    assert figures["typical.pm_without_deg"] > figures["typical.pm_with_deg"]
+    assert figures["typical.unity_with_mhz"] > figures["typical.unity_without_mhz"]
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        detector_loop.read_values(str(tmp_path))
+
+
+def test_missing_value_fails(tmp_path):
+    text = "".join(line for line in open(CASE) if not line.startswith("gm26_dip"))
+    with pytest.raises(MeasurementError, match="gm26_dip"):
+        detector_loop.read_values(run_folder(tmp_path, text))
+
+
+def test_garbled_value_fails(tmp_path):
+    text = open(CASE).read().replace("gm20_dip            =  1.057085e-03", "gm20_dip = 1.05x-03")
+    with pytest.raises(MeasurementError, match="gm20_dip"):
+        detector_loop.read_values(run_folder(tmp_path, text))
+
+
+def test_missing_step_log_fails(tmp_path):
+    folder = run_folder(tmp_path, open(CASE).read())
+    with pytest.raises(MeasurementError):
+        detector_loop.main(["--run", "typical", folder, "--step", "typical", str(tmp_path / "nothing")])
+
+
+def test_command_exits_nonzero_on_a_missing_file(tmp_path):
+    script = os.path.join(ROOT, "scripts", "detector_loop.py")
+    result = subprocess.run([sys.executable, script, "--run", "typical", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr

@@ -70,6 +70,11 @@ reference.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives the pins, the operating
+conditions, the electrical characteristics with typical and worst
+figures, the curves, the detector loop's small-signal analysis, the
+model's agreement and the test mode.
+
 Each figure is the worst over every corner and condition that its row
 names, simulated in ngspice 45. The extracted column comes from `signoff
 run signoff/colza_rail.toml`, as `.ci/run` calls it, with colza_ea and
@@ -95,9 +100,10 @@ temperature.
 | quiescent | at most 80 uA | 40.3 uA | 40.3 uA | typical | iq |
 | test_mode | pass | not run | pass | every corner, 1.6 and 2.0 V | testmode, sequencer in d_cosim |
 | logic_reset | no unknown output | | 0 | Icarus, RTL | logic |
-| model_agreement | at most 20% | not built | | | pending |
-| logic_bench | no failure | not built | | | pending |
-| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
+| model_agreement | at most 20% | | 4.5% | fast_hot (model 139.8 mV, transistors 133.8 mV) | model |
+| logic_bench | no failure | | 0 of 10 cases | Verilator, RTL around the model | logic |
+| flow_violations | 0 | | 0 | routed colza_seq | flow |
+| setup_slack, hold_slack | at least 0 ns | | 77.76 ns, 0.098 ns | slow and fast cell corners, 5% derate | flow |
 | undershoot_stretch (goal) | at most 120 mV | 159.3 mV, missed | 164.1 mV, missed | slow_cold, 85 C | step |
 | quiescent_stretch (goal) | at most 40 uA | 40.3 uA, missed | 40.3 uA, missed | typical | iq |
 
@@ -120,6 +126,7 @@ The project's own rows, worst figures in the same runs:
 | test_self_check, flags, fired (and mismatch) | 1 | same | 1 | testcell |
 | test_off_current | at most 0.5 uA | same | 0.020 uA | testcell |
 | sequencer_cases | no failure | | 0 | sequencer bench, Verilator |
+| model_undershoot | at most 200 mV | | 139.8 mV (model) | model |
 
 colza_test has no layout, so its rows are the same in both columns. Each
 block extracted alone (signoff/colza_ea.toml and signoff/colza_fda.toml,
@@ -132,9 +139,12 @@ regulator.
 The planted faults are caught: removing the detector's gate pull-down
 (fda_gate_path_cut) raises undershoot_typical to 611.8 mV, cutting the
 error amplifier's bias resistor (ea_bias_cut) leaves psrr with no figure,
-cutting the comparator bias (comparator_bias_cut) fails test_self_check,
-and crossing the input pair's gates in the layout
-(ea_layout_pair_gates_crossed) fails LVS. The step at 85 C at each corner
+the same cut raises the real-number model's own undershoot to 212.9 mV
+against model_undershoot (fda_gate_path_cut_model), cutting the
+comparator bias (comparator_bias_cut) fails test_self_check, crossing
+the input pair's gates in the layout (ea_layout_pair_gates_crossed)
+fails LVS, and loading pass before the hold in the sequencer
+(seq_pass_before_hold) fails the logic bench. The step at 85 C at each corner
 is plotted in doc/step_corners.png (`make plot`, extracted), and the
 layouts in doc/colza_ea_layout.png and doc/colza_fda_layout.png (`make
 layout-plots`).
@@ -162,11 +172,17 @@ make test     # unit tests of the measurement scripts and the rule script, the s
 | make mismatch | the step, loop, test-cell and accuracy benches at slow_cold with 50 samples a temperature (doc/mismatch.rst) |
 | make crossings | each block's shortest bench at the crossings of the ranges (design notes) |
 | make fda-values | the detector loop's device values during the dip, on the schematic (design notes) |
+| make detector-loop | the detector loop's small-signal analysis from those values, against the step's ring ratio (datasheet) |
+| make datasheet-plots | doc/loop_gain.png, doc/psrr.png and doc/startup.png |
+| make flow | colza_seq through the stock OpenROAD flow (flow/run.sh), output in build/flow |
+| make logic-model-bench | the sequencer's self-checking bench around the real-number model |
 
 `.ci/run` installs what it uses, builds the d_cosim library and the
 drawn blocks, runs the rule script and `make test`, runs `signoff run` on
-every configuration in signoff/ and prints signoff/pending. The last
-three targets above are longer sweeps that CI does not run.
+every configuration in signoff/ and prints signoff/pending. mismatch,
+crossings, fda-values, detector-loop and datasheet-plots are longer
+sweeps that CI does not run. The flow and the two logic benches run in
+CI as the flow and logic benches of colza_rail.toml.
 
 ## Sign-off
 
@@ -196,8 +212,10 @@ requirements.txt.
 | benches/ | ngspice decks, one a row group, and their shared sources |
 | layout/ | the KLayout scripts of colza_ea and colza_fda, the rule script and the layout plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| tb/ | the sequencer's self-checking bench and reset test |
+| model/ | the real-number model of the regulator, its block decks, the fitting code and the model bench |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for colza_seq |
+| tb/ | the sequencer's self-checking benches (around a stand-in test cell and around the model) and its reset test |
 | scripts/ | the loop-gain and step measurements and the step plot |
 | signoff/ | the configurations, the locked limits, the pending list, and sweeps/ for the runs outside CI |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | the review table, the design notes, the mismatch record and the plots |
+| doc/ | the datasheet, the review table, the design notes, the mismatch record and the plots |
