@@ -447,8 +447,9 @@ undershoot at typical from 134.6 to 140.4 mV and the model's from 136.9
 to 142.5 mV, and the model's error stayed at 1.6%. The model follows the
 slip, but no row reaches it, because the detector loop makes up most of
 the lost gain. The model's fault is therefore the cut gate path
-(fda_gate_path_cut), which raises the model's own undershoot to 212.9 mV
-at typical against the 200 mV limit of the model_undershoot row, and the
-transistors' to 611.8 mV. The model does not follow that fault closely
+(fda_gate_path_cut), which raises the model's own undershoot to 210 to
+227 mV over the three corners (sign-off's fault run) against the 200 mV
+limit of the model_undershoot row, and the transistors' to 611.8 mV at
+typical. The model does not follow that fault closely
 (its dip fit leaves a 98.5% misfit and its error is 65%), because it has
 no form for a detector without a gate output.

@@ -139,8 +139,9 @@ regulator.
 The planted faults are caught: removing the detector's gate pull-down
 (fda_gate_path_cut) raises undershoot_typical to 611.8 mV, cutting the
 error amplifier's bias resistor (ea_bias_cut) leaves psrr with no figure,
-the same cut raises the real-number model's own undershoot to 212.9 mV
-against model_undershoot (fda_gate_path_cut_model), cutting the
+the same cut raises the real-number model's own undershoot to 210 to
+227 mV over the three corners against model_undershoot
+(fda_gate_path_cut_model), cutting the
 comparator bias (comparator_bias_cut) fails test_self_check, crossing
 the input pair's gates in the layout (ea_layout_pair_gates_crossed)
 fails LVS, and loading pass before the hold in the sequencer
