@@ -108,7 +108,8 @@ and signoff/pending lists it.
        simulates both extracted. colza_ea.toml and colza_fda.toml hold
        the undershoot of each block extracted alone, with DRC and LVS.
      - undershoot rows of colza_ea.toml and colza_fda.toml; every row of
-       colza_rail.toml. The model bench is not built yet.
+       colza_rail.toml; model_agreement, whose model bench fits and
+       compares on the same extracted blocks.
    * - S3 fired undefined
      - serious
      - A fired latch set by the fire input passes a part whose sink is
@@ -159,7 +160,9 @@ and signoff/pending lists it.
      - The decay after both edges stands for its margin (F7). Device
        values during the dip are recorded for the analysis, with the
        zeros they place.
-     - ring rows; make fda-values, recorded in the design notes.
+     - ring rows; make fda-values, recorded in the design notes; make
+       detector-loop, the datasheet's small-signal analysis, which predicts
+       a ring ratio near 0.4 against the step's 0.000 to 0.008.
    * - F5 test sink at its floor
      - moderate
      - 20.23 mA at slow_cold against a 20 mA floor.
