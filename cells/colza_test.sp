@@ -132,90 +132,95 @@ xcomp_diode comp_bias comp_bias vss vss sg13_hv_nmos w=4u l=2u ; long, matches t
 xcomp_park comp_bias test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switch, no dc current
 
 * load sink, five segments typed out by colza_test_segments.py segments
-xsegment0_copy segment0_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
-xsegment0_switch segment0_ref fire0_vin_n segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
-xsegment0_dump_switch segment0_dump fire0_vin segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
-xsegment0_dump segment0_dump segment0_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
-xsegment0_diode segment0_ref segment0_ref segment0_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment0_copy segment0_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
+xsegment0_switch segment0_ref fire0_vin_n segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment0_dump_switch segment0_dump fire0_vin segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment0_dump segment0_dump segment0_dump vss vss sg13_hv_nmos w=24u l=1u ; c
+xsegment0_diode segment0_ref segment0_ref segment0_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
 xsegment0_ref_resistor0 segment0_ref_foot segment0_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment0_ref_resistor1 segment0_ref_string1 segment0_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment0_ref_resistor2 segment0_ref_string2 segment0_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment0_ref_resistor3 segment0_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment0_slew_resistor segment0_ref segment0_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
-xsegment0_rise_switch segment0_rise fire0_vin_n segment0_ref segment0_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
-xsegment0_rise_resistor segment0_rise segment0_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
-xsegment0 vout segment0_gate segment0_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
-xsegment0_sense_resistor segment0_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
-xsegment0_off segment0_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
-xsegment0_average segment0_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+xsegment0_rise_switch segment0_rise fire0_vin_n segment0_ref segment0_ref sg13_hv_pmos w=10u l=0.5u ; c
+xsegment0_rise_resistor segment0_rise segment0_gate vss rppd w=0.5u l=21u ; c
+xsegment0_fall_resistor segment0_gate segment0_fall vss rppd w=0.5u l=254u ; c
+xsegment0_fall_switch segment0_fall fire0_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
+xsegment0 vout segment0_gate segment0_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; c
+xsegment0_sense_resistor segment0_source vss vss rppd w=26u l=1.5u ; c
+xsegment0_off segment0_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
+xsegment0_average segment0_source sink_sense vss rppd w=1u l=7.5u ; c
 
-xsegment1_copy segment1_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
-xsegment1_switch segment1_ref fire1_vin_n segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
-xsegment1_dump_switch segment1_dump fire1_vin segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
-xsegment1_dump segment1_dump segment1_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
-xsegment1_diode segment1_ref segment1_ref segment1_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment1_copy segment1_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
+xsegment1_switch segment1_ref fire1_vin_n segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment1_dump_switch segment1_dump fire1_vin segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment1_dump segment1_dump segment1_dump vss vss sg13_hv_nmos w=24u l=1u ; c
+xsegment1_diode segment1_ref segment1_ref segment1_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
 xsegment1_ref_resistor0 segment1_ref_foot segment1_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment1_ref_resistor1 segment1_ref_string1 segment1_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment1_ref_resistor2 segment1_ref_string2 segment1_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment1_ref_resistor3 segment1_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment1_slew_resistor segment1_ref segment1_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
-xsegment1_rise_switch segment1_rise fire1_vin_n segment1_ref segment1_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
-xsegment1_rise_resistor segment1_rise segment1_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
-xsegment1 vout segment1_gate segment1_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
-xsegment1_sense_resistor segment1_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
-xsegment1_off segment1_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
-xsegment1_average segment1_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+xsegment1_rise_switch segment1_rise fire1_vin_n segment1_ref segment1_ref sg13_hv_pmos w=10u l=0.5u ; c
+xsegment1_rise_resistor segment1_rise segment1_gate vss rppd w=0.5u l=67u ; c
+xsegment1_fall_resistor segment1_gate segment1_fall vss rppd w=0.5u l=417u ; c
+xsegment1_fall_switch segment1_fall fire1_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
+xsegment1 vout segment1_gate segment1_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
+xsegment1_sense_resistor segment1_source vss vss rppd w=16u l=1.5u ; c
+xsegment1_off segment1_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
+xsegment1_average segment1_source sink_sense vss rppd w=1u l=7.5u ; c
 
-xsegment2_copy segment2_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
-xsegment2_switch segment2_ref fire2_vin_n segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
-xsegment2_dump_switch segment2_dump fire2_vin segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
-xsegment2_dump segment2_dump segment2_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
-xsegment2_diode segment2_ref segment2_ref segment2_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment2_copy segment2_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
+xsegment2_switch segment2_ref fire2_vin_n segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment2_dump_switch segment2_dump fire2_vin segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment2_dump segment2_dump segment2_dump vss vss sg13_hv_nmos w=24u l=1u ; c
+xsegment2_diode segment2_ref segment2_ref segment2_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
 xsegment2_ref_resistor0 segment2_ref_foot segment2_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment2_ref_resistor1 segment2_ref_string1 segment2_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment2_ref_resistor2 segment2_ref_string2 segment2_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment2_ref_resistor3 segment2_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment2_slew_resistor segment2_ref segment2_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
-xsegment2_rise_switch segment2_rise fire2_vin_n segment2_ref segment2_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
-xsegment2_rise_resistor segment2_rise segment2_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
-xsegment2 vout segment2_gate segment2_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
-xsegment2_sense_resistor segment2_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
-xsegment2_off segment2_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
-xsegment2_average segment2_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+xsegment2_rise_switch segment2_rise fire2_vin_n segment2_ref segment2_ref sg13_hv_pmos w=10u l=0.5u ; c
+xsegment2_rise_resistor segment2_rise segment2_gate vss rppd w=0.5u l=67u ; c
+xsegment2_fall_resistor segment2_gate segment2_fall vss rppd w=0.5u l=417u ; c
+xsegment2_fall_switch segment2_fall fire2_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
+xsegment2 vout segment2_gate segment2_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
+xsegment2_sense_resistor segment2_source vss vss rppd w=16u l=1.5u ; c
+xsegment2_off segment2_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
+xsegment2_average segment2_source sink_sense vss rppd w=1u l=7.5u ; c
 
-xsegment3_copy segment3_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
-xsegment3_switch segment3_ref fire3_vin_n segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
-xsegment3_dump_switch segment3_dump fire3_vin segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
-xsegment3_dump segment3_dump segment3_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
-xsegment3_diode segment3_ref segment3_ref segment3_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment3_copy segment3_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
+xsegment3_switch segment3_ref fire3_vin_n segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment3_dump_switch segment3_dump fire3_vin segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment3_dump segment3_dump segment3_dump vss vss sg13_hv_nmos w=24u l=1u ; c
+xsegment3_diode segment3_ref segment3_ref segment3_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
 xsegment3_ref_resistor0 segment3_ref_foot segment3_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment3_ref_resistor1 segment3_ref_string1 segment3_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment3_ref_resistor2 segment3_ref_string2 segment3_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment3_ref_resistor3 segment3_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment3_slew_resistor segment3_ref segment3_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
-xsegment3_rise_switch segment3_rise fire3_vin_n segment3_ref segment3_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
-xsegment3_rise_resistor segment3_rise segment3_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
-xsegment3 vout segment3_gate segment3_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
-xsegment3_sense_resistor segment3_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
-xsegment3_off segment3_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
-xsegment3_average segment3_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+xsegment3_rise_switch segment3_rise fire3_vin_n segment3_ref segment3_ref sg13_hv_pmos w=10u l=0.5u ; c
+xsegment3_rise_resistor segment3_rise segment3_gate vss rppd w=0.5u l=67u ; c
+xsegment3_fall_resistor segment3_gate segment3_fall vss rppd w=0.5u l=417u ; c
+xsegment3_fall_switch segment3_fall fire3_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
+xsegment3 vout segment3_gate segment3_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
+xsegment3_sense_resistor segment3_source vss vss rppd w=16u l=1.5u ; c
+xsegment3_off segment3_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
+xsegment3_average segment3_source sink_sense vss rppd w=1u l=7.5u ; c
 
-xsegment4_copy segment4_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
-xsegment4_switch segment4_ref fire4_vin_n segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
-xsegment4_dump_switch segment4_dump fire4_vin segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
-xsegment4_dump segment4_dump segment4_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
-xsegment4_diode segment4_ref segment4_ref segment4_ref_foot vss sg13_hv_nmos w=24u l=1u ; one segment finger, ratio 1 to 40
+xsegment4_copy segment4_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
+xsegment4_switch segment4_ref fire4_vin_n segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment4_dump_switch segment4_dump fire4_vin segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
+xsegment4_dump segment4_dump segment4_dump vss vss sg13_hv_nmos w=24u l=1u ; c
+xsegment4_diode segment4_ref segment4_ref segment4_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
 xsegment4_ref_resistor0 segment4_ref_foot segment4_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment4_ref_resistor1 segment4_ref_string1 segment4_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment4_ref_resistor2 segment4_ref_string2 segment4_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
 xsegment4_ref_resistor3 segment4_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment4_slew_resistor segment4_ref segment4_gate vss rppd w=0.5u l=95u ; 49 kOhm, discharges the gate alone on the fall
-xsegment4_rise_switch segment4_rise fire4_vin_n segment4_ref segment4_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
-xsegment4_rise_resistor segment4_rise segment4_gate vss rppd w=0.5u l=125u ; 64 kOhm in parallel on the rise, because the square law shortens the fall's tail
-xsegment4 vout segment4_gate segment4_source vss sg13_hv_nmos w=960u l=1u ng=40 ; a fifth of the sink, 4.5 mA
-xsegment4_sense_resistor segment4_source vss vss rppd w=20u l=1.5u ; about 23 Ohm, 100 mV at full current
-xsegment4_off segment4_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
-xsegment4_average segment4_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
+xsegment4_rise_switch segment4_rise fire4_vin_n segment4_ref segment4_ref sg13_hv_pmos w=10u l=0.5u ; c
+xsegment4_rise_resistor segment4_rise segment4_gate vss rppd w=0.5u l=41u ; c
+xsegment4_fall_resistor segment4_gate segment4_fall vss rppd w=0.5u l=254u ; c
+xsegment4_fall_switch segment4_fall fire4_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
+xsegment4 vout segment4_gate segment4_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; c
+xsegment4_sense_resistor segment4_source vss vss rppd w=26u l=1.5u ; c
+xsegment4_off segment4_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
+xsegment4_average segment4_source sink_sense vss rppd w=1u l=7.5u ; c
 
 * fired sensing on the sink's own current
 * the threshold comes from the same reference as the sink, so it follows the sink's nominal current and not an absolute value
