@@ -11,7 +11,7 @@ vreference reference_source 0 0.6
 rreference reference_source vref 10k
 
 * error amplifier
-xea vin_ea 0 en vref fb gate_ea ibias colza_ea
+xea vin_ea 0 en vref fb gate_ea ibias en_hv colza_ea
 vsense_gate gate_ea gate 0
 
 * pass device, compensation and divider

@@ -9,7 +9,7 @@ renable enable_source en 1k
 * open-loop gain into 10 pF
 * the 1 GOhm and 1 F path closes the loop at dc only and parks the gate near vdd - 0.7 V
 vsense_gain vin vin_gain 0
-xgain vin_gain 0 en reference_gain feedback_gain gate_gain ibias_gain colza_ea
+xgain vin_gain 0 en reference_gain feedback_gain gate_gain ibias_gain en_hv_gain colza_ea
 xgain_load gate_gain 0 cap_cmim w=81.65u l=81.65u
 rhold gate_gain hold 1g
 chold hold 0 1
@@ -21,7 +21,7 @@ xgain_diode ibias_gain ibias_gain 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * transconductance into a gate held at vdd - 0.7 V
 vsense_gm vin vin_gm 0
-xgm vin_gm 0 en reference_gm feedback_gm gate_gm ibias_gm colza_ea
+xgm vin_gm 0 en reference_gm feedback_gm gate_gm ibias_gm en_hv_gm colza_ea
 vgate_gm gate_gm 0 {vdd - 0.7}
 vreference_gm reference_source_gm 0 0.6
 rreference_gm reference_source_gm reference_gm 10k

@@ -10,9 +10,9 @@ ven en_src 0 {vdig}
 ren en_src en 1k
 
 * wired as colza_ldo, with probes on the detector's outputs for its rest current
-xea vin 0 en vref fb gate ibias colza_ea
+xea vin 0 en vref fb gate ibias en_hv colza_ea
 xpass vin 0 vout vout gate fb colza_pass
-xfda vin 0 vout inject fda_gate ibias colza_fda
+xfda vin 0 vout inject fda_gate ibias en_hv colza_fda
 xtest vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 vinject inject vout 0
 vfda_gate fda_gate gate 0

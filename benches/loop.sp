@@ -13,9 +13,9 @@ ren en_src en 1k
 * injection (drive) are parted from vout, which the divider, cc, cf, cr,
 * the test cell and the load sense. At fb the divider's tap (fb_divider)
 * is parted from the amplifier's input (fb). Wiring otherwise as in colza_ldo.
-xea vin 0 en vref fb gate ibias colza_ea
+xea vin 0 en vref fb gate ibias en_hv colza_ea
 xpass vin 0 vout drive gate fb_divider colza_pass
-xfda vin 0 vout drive gate ibias colza_fda
+xfda vin 0 vout drive gate ibias en_hv colza_fda
 xtest vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 
 * probes, each a short at dc

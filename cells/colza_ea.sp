@@ -1,4 +1,4 @@
-.subckt colza_ea vin vss en vref fb gate ibias
+.subckt colza_ea vin vss en vref fb gate ibias en_hv
 
 * enable level shifter
 xshift_pull en_n vss vin vin sg13_hv_pmos w=0.5u l=10u ng=1 ; narrow and long, so a 1.08 V en still wins at ss, -40 C, 2.0 V, yet en_n rises within 0.2 us

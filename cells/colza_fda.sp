@@ -1,4 +1,4 @@
-.subckt colza_fda vin vss vout inject gate ibias
+.subckt colza_fda vin vss vout inject gate ibias en_hv
 
 * bias from the error amplifier
 xmnb ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 1 uA diode in weak inversion
@@ -12,12 +12,26 @@ xarm_sense disarm ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA copy outweig
 xarm_pull disarm vss vin vin sg13_hv_pmos w=0.5u l=20u $ well under the 3 uA copy at every corner, flips disarm once the bias is emptied
 xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detector off
 
-* dip detector
+* local rail for the dip detector, held from vss
+* m18 sees a dip as a rise of its source-gate voltage, so its source must not follow vin
+xrail_feed vrail bp vin vin sg13_hv_pmos w=640u l=1u ng=64 $ 16 uA copy of the pmos diode, saturated with 0.25 V across it at ss, -40 C
+xrail_ref_feed rail_ref bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA into the rail's reference diode
+xrail_ref rail_ref rail_ref vss vss sg13_hv_nmos w=20u l=1u ng=2 $ one vgs from vss, the rail sits one vsg above it
+xrail_sense shunt_gate rail_ref vrail vrail sg13_hv_pmos w=20u l=1u ng=2 $ conducts as the rail rises past rail_ref
+xrail_sense_diode shunt_gate shunt_gate vss vss sg13_hv_nmos w=2u l=1u $ low impedance, keeps the shunt loop single-pole
+xrail_shunt vrail shunt_gate vss vss sg13_hv_nmos w=40u l=1u ng=4 $ x20, takes what m18 leaves of the 16 uA
+xrail_cap vrail vss cap_cmim w=36.5u l=36.5u $ 2 pF, carries m18's first peak
+
+* dip detector on the rail
+xmnd bd ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ copies 1 uA into the rail's diode
+xmpd bd bd vrail vrail sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA diode on the rail, the baseline of sp
 xcf sp vout cap_cmim w=36.5u l=36.5u $ cf, 2 pF, large against the detector's gate
-xrbp sp bp vss rhigh w=0.5u l=500u $ 1.5 Mohm, 3 us with cf, flat across the 500 ns ramp
-xdip_switch dip_source disarm vin vin sg13_hv_pmos w=40u l=0.45u ng=4 $ opens the dip detector while unbiased, wide so that it barely degenerates m18
-xm18 d18 sp dip_source vin sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest
+xrbp sp bd vss rhigh w=0.5u l=500u $ 1.5 Mohm, 3 us with cf, flat across the 500 ns ramp
+xm18 d18 sp vrail vrail sg13_hv_pmos w=80u l=1u ng=8 $ twice the diode, 2 uA at rest
 xmoffn d18 ibias vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 3 uA offset holds the mirror off below a 15 mV dip
+xdip_clamp d18 en_low vss vss sg13_hv_nmos w=1u l=0.45u $ disabled from en itself, not from the bias's decay
+xen_inv_p en_low en_hv vin vin sg13_hv_pmos w=1u l=0.45u $ minimum size, drives one clamp
+xen_inv_n en_low en_hv vss vss sg13_hv_nmos w=0.5u l=0.45u $ minimum size, drives one clamp
 xm19 d18 d18 vss vss sg13_hv_nmos w=1u l=0.45u $ mirror input, small and short to keep d18 fast
 xm20 gate d18 vss vss sg13_hv_nmos w=15u l=0.45u ng=3 $ x15 gate pull-down, short so that its gate loads d18 lightly
 xm24 dinj d18 vss vss sg13_hv_nmos w=2u l=0.45u $ x2 copy for the injection

@@ -4,7 +4,7 @@ vref vref 0 0.6
 vfb fb 0 dc 0.6
 vgate gate 0 dc @gate_light@ ac 0
 vbias ibias 0 0.55
-xea vin 0 en vref fb gate ibias colza_ea
+xea vin 0 en vref fb gate ibias en_hv colza_ea
 
 .control
 set num_threads=1

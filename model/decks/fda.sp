@@ -3,7 +3,7 @@ ibias_source vin ibias dc @bias_current@
 vgate gate 0 dc @gate_hold@ ac 0
 vout_source vout 0 dc 1.2 ac 0 pwl(@vout_pwl@)
 vinject inject vout 0
-xfda vin 0 vout inject gate ibias colza_fda
+xfda vin 0 vout inject gate ibias vin colza_fda
 
 .control
 set num_threads=1

@@ -3,9 +3,9 @@ ven en_src 0 {vdig}
 ren en_src en 1k
 
 * wired as colza_ldo, with the gate at the top level
-xea vin 0 en vref fb gate ibias colza_ea
+xea vin 0 en vref fb gate ibias en_hv colza_ea
 xpass vin 0 vout vout gate fb colza_pass
-xfda vin 0 vout vout gate ibias colza_fda
+xfda vin 0 vout vout gate ibias en_hv colza_fda
 xtest vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 
 * domain load and the step, edges at 2 and 8.5 us
