@@ -18,51 +18,53 @@ ven en_src 0 {vdig}
 ren en_src en 1k
 
 * wired as colza_ldo, with a probe on the test cell's sink
-xea vin 0 en vref fb gate ibias colza_ea
+xea vin 0 en vref fb gate ibias en_hv colza_ea
 xpass vin 0 vout vout gate fb colza_pass
-xfda vin 0 vout vout gate ibias colza_fda
+xfda vin 0 vout vout gate ibias en_hv colza_fda
 xtest vin 0 vdig test_sink vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 vtest_sink vout test_sink 0
 
-* domain load and the specification's step, edges at 2 and 5 us
+* domain load and the specification's step, timed as in the step bench
 xcl vout 0 cap_cmim w=365.15u l=365.15u
-iload vout 0 pwl(0 0.1m 2u 0.1m 2.5u 20m 5u 20m 5.5u 0.1m)
+iload vout 0 pwl(0 0.1m 2u 0.1m 2.5u 20m 8.5u 20m 9u 0.1m)
 
-* test cell woken at 6 us, fire0 to fire4 one clock period apart from 8 us, falling from 11 us
+* test cell woken at 12 us, then fire0 to fire4 one clock period apart and held 6 us, as the sequencer drives them
 vlow low_src 0 0
 rcheck low_src check 1k
 rclear low_src clear 1k
-vtest_en test_en_src 0 pwl(0 0 6u 0 6.005u {vdig})
+vtest_en test_en_src 0 pwl(0 0 12u 0 12.005u {vdig})
 rtest_en test_en_src test_en 1k
-vfire0 fire0_src 0 pwl(0 0 8u 0 8.005u {vdig} 11u {vdig} 11.005u 0)
+vfire0 fire0_src 0 pwl(0 0 14u 0 14.005u {vdig} 20u {vdig} 20.005u 0)
 rfire0 fire0_src fire0 1k
-vfire1 fire1_src 0 pwl(0 0 8.1u 0 8.105u {vdig} 11.1u {vdig} 11.105u 0)
+vfire1 fire1_src 0 pwl(0 0 14.1u 0 14.105u {vdig} 20.1u {vdig} 20.105u 0)
 rfire1 fire1_src fire1 1k
-vfire2 fire2_src 0 pwl(0 0 8.2u 0 8.205u {vdig} 11.2u {vdig} 11.205u 0)
+vfire2 fire2_src 0 pwl(0 0 14.2u 0 14.205u {vdig} 20.2u {vdig} 20.205u 0)
 rfire2 fire2_src fire2 1k
-vfire3 fire3_src 0 pwl(0 0 8.3u 0 8.305u {vdig} 11.3u {vdig} 11.305u 0)
+vfire3 fire3_src 0 pwl(0 0 14.3u 0 14.305u {vdig} 20.3u {vdig} 20.305u 0)
 rfire3 fire3_src fire3 1k
-vfire4 fire4_src 0 pwl(0 0 8.4u 0 8.405u {vdig} 11.4u {vdig} 11.405u 0)
+vfire4 fire4_src 0 pwl(0 0 14.4u 0 14.405u {vdig} 20.4u {vdig} 20.405u 0)
 rfire4 fire4_src fire4 1k
 
 .control
 set num_threads=1
 save v(vout) v(ibias) i(vtest_sink)
-tran 2n 13.5u
+tran 2n 26u
 
-* operating point before each stimulus
+* operating point before each step
 meas tran spec_pre avg v(vout) from=1.5u to=2u
 meas tran spec_bias find v(ibias) at=1.9u
-meas tran test_pre avg v(vout) from=7.5u to=8u
-meas tran test_bias find v(ibias) at=7.9u
+meas tran test_pre avg v(vout) from=13.5u to=14u
+meas tran test_bias find v(ibias) at=13.9u
+meas tran test_idle avg i(vtest_sink) from=13.5u to=14u
+meas tran test_full avg i(vtest_sink) from=18u to=19.9u
 let spec_ready = abs(spec_pre - 1.2) lt 0.036 and spec_bias gt 0.3
-let test_ready = abs(test_pre - 1.2) lt 0.036 and test_bias gt 0.3
+let test_ready = abs(test_pre - 1.2) lt 0.036 and test_bias gt 0.3 and abs(test_idle) lt 10u and test_full gt 20m
 
-* excursions of each step from its own starting level
-meas tran spec_low min v(vout) from=2u to=6u
-meas tran spec_high max v(vout) from=2u to=6u
-meas tran test_low min v(vout) from=8u to=13.5u
-meas tran test_high max v(vout) from=8u to=13.5u
+* each step's excursions from its own starting level
+meas tran spec_low min v(vout) from=2u to=12u
+meas tran spec_high max v(vout) from=2u to=12u
+meas tran test_low min v(vout) from=14u to=26u
+meas tran test_high max v(vout) from=14u to=26u
 
 if spec_ready and test_ready
   let spec_under = 1000 * (spec_pre - spec_low)
@@ -82,7 +84,7 @@ if spec_ready and test_ready
   set wr_vecnames
   wrdata severity_wave.txt v(vout) test_sink_ma
 else
-  echo "no figure: vout $&spec_pre V and bias $&spec_bias V before the specification's step, vout $&test_pre V and bias $&test_bias V before the test step"
+  echo "no figure: vout $&spec_pre V and bias $&spec_bias V before the specification's step, vout $&test_pre V, bias $&test_bias V and sink $&test_full A around the test step"
 end
 .endc
 .end

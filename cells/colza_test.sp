@@ -132,95 +132,95 @@ xcomp_diode comp_bias comp_bias vss vss sg13_hv_nmos w=4u l=2u ; long, matches t
 xcomp_park comp_bias test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; park switch, no dc current
 
 * load sink, five segments typed out by colza_test_segments.py segments
-xsegment0_copy segment0_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
-xsegment0_switch segment0_ref fire0_vin_n segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment0_dump_switch segment0_dump fire0_vin segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment0_dump segment0_dump segment0_dump vss vss sg13_hv_nmos w=24u l=1u ; c
-xsegment0_diode segment0_ref segment0_ref segment0_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
-xsegment0_ref_resistor0 segment0_ref_foot segment0_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment0_ref_resistor1 segment0_ref_string1 segment0_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment0_ref_resistor2 segment0_ref_string2 segment0_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment0_ref_resistor3 segment0_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment0_rise_switch segment0_rise fire0_vin_n segment0_ref segment0_ref sg13_hv_pmos w=10u l=0.5u ; c
-xsegment0_rise_resistor segment0_rise segment0_gate vss rppd w=0.5u l=21u ; c
-xsegment0_fall_resistor segment0_gate segment0_fall vss rppd w=0.5u l=254u ; c
-xsegment0_fall_switch segment0_fall fire0_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
-xsegment0 vout segment0_gate segment0_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; c
-xsegment0_sense_resistor segment0_source vss vss rppd w=26u l=1.5u ; c
-xsegment0_off segment0_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
-xsegment0_average segment0_source sink_sense vss rppd w=1u l=7.5u ; c
+xsegment0_copy segment0_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment0_switch segment0_ref fire0_vin_n segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment0_dump_switch segment0_dump fire0_vin segment0_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment0_dump segment0_dump segment0_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment0_diode segment0_ref segment0_ref segment0_ref_foot vss sg13_hv_nmos w=24u l=1u ; one finger of the segment device
+xsegment0_ref_resistor0 segment0_ref_foot segment0_ref_string1 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment0_ref_resistor1 segment0_ref_string1 segment0_ref_string2 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment0_ref_resistor2 segment0_ref_string2 segment0_ref_string3 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment0_ref_resistor3 segment0_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment0_rise_switch segment0_rise fire0_vin_n segment0_ref segment0_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment0_rise_resistor segment0_rise segment0_gate vss rppd w=0.5u l=17u ; about 9 kOhm, starts the ramp at least as steep as 40 mA/us at every corner
+xsegment0_fall_resistor segment0_gate segment0_fall vss rppd w=0.5u l=30u ; about 16 kOhm, a quick first drop brings the fall's 90% point early
+xsegment0_fall_switch segment0_fall fire0_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; closed once fire drops, so the gate's fall has its own resistor
+xsegment0 vout segment0_gate segment0_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; 5.8 mA, the first 100 ns of the step are this segment's alone
+xsegment0_sense_resistor segment0_source vss vss rppd w=26u l=1.5u ; 100 mV at full current, a finger's share equal in every segment
+xsegment0_off segment0_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment0_average segment0_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
-xsegment1_copy segment1_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
-xsegment1_switch segment1_ref fire1_vin_n segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment1_dump_switch segment1_dump fire1_vin segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment1_dump segment1_dump segment1_dump vss vss sg13_hv_nmos w=24u l=1u ; c
-xsegment1_diode segment1_ref segment1_ref segment1_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
-xsegment1_ref_resistor0 segment1_ref_foot segment1_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment1_ref_resistor1 segment1_ref_string1 segment1_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment1_ref_resistor2 segment1_ref_string2 segment1_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment1_ref_resistor3 segment1_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment1_rise_switch segment1_rise fire1_vin_n segment1_ref segment1_ref sg13_hv_pmos w=10u l=0.5u ; c
-xsegment1_rise_resistor segment1_rise segment1_gate vss rppd w=0.5u l=67u ; c
-xsegment1_fall_resistor segment1_gate segment1_fall vss rppd w=0.5u l=417u ; c
-xsegment1_fall_switch segment1_fall fire1_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
-xsegment1 vout segment1_gate segment1_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
-xsegment1_sense_resistor segment1_source vss vss rppd w=16u l=1.5u ; c
-xsegment1_off segment1_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
-xsegment1_average segment1_source sink_sense vss rppd w=1u l=7.5u ; c
+xsegment1_copy segment1_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment1_switch segment1_ref fire1_vin_n segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment1_dump_switch segment1_dump fire1_vin segment1_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment1_dump segment1_dump segment1_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment1_diode segment1_ref segment1_ref segment1_ref_foot vss sg13_hv_nmos w=24u l=1u ; one finger of the segment device
+xsegment1_ref_resistor0 segment1_ref_foot segment1_ref_string1 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment1_ref_resistor1 segment1_ref_string1 segment1_ref_string2 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment1_ref_resistor2 segment1_ref_string2 segment1_ref_string3 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment1_ref_resistor3 segment1_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment1_rise_switch segment1_rise fire1_vin_n segment1_ref segment1_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment1_rise_resistor segment1_rise segment1_gate vss rppd w=0.5u l=67u ; about 36 kOhm, spreads the segment over its clock period
+xsegment1_fall_resistor segment1_gate segment1_fall vss rppd w=0.5u l=417u ; about 215 kOhm, its tail still draws while the last segment drops
+xsegment1_fall_switch segment1_fall fire1_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; closed once fire drops, so the gate's fall has its own resistor
+xsegment1 vout segment1_gate segment1_source vss sg13_hv_nmos w=768u l=1u ng=32 ; 3.6 mA, fills the ramp between the clock steps
+xsegment1_sense_resistor segment1_source vss vss rppd w=16u l=1.5u ; 100 mV at full current, a finger's share equal in every segment
+xsegment1_off segment1_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment1_average segment1_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
-xsegment2_copy segment2_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
-xsegment2_switch segment2_ref fire2_vin_n segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment2_dump_switch segment2_dump fire2_vin segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment2_dump segment2_dump segment2_dump vss vss sg13_hv_nmos w=24u l=1u ; c
-xsegment2_diode segment2_ref segment2_ref segment2_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
-xsegment2_ref_resistor0 segment2_ref_foot segment2_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment2_ref_resistor1 segment2_ref_string1 segment2_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment2_ref_resistor2 segment2_ref_string2 segment2_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment2_ref_resistor3 segment2_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment2_rise_switch segment2_rise fire2_vin_n segment2_ref segment2_ref sg13_hv_pmos w=10u l=0.5u ; c
-xsegment2_rise_resistor segment2_rise segment2_gate vss rppd w=0.5u l=67u ; c
-xsegment2_fall_resistor segment2_gate segment2_fall vss rppd w=0.5u l=417u ; c
-xsegment2_fall_switch segment2_fall fire2_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
-xsegment2 vout segment2_gate segment2_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
-xsegment2_sense_resistor segment2_source vss vss rppd w=16u l=1.5u ; c
-xsegment2_off segment2_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
-xsegment2_average segment2_source sink_sense vss rppd w=1u l=7.5u ; c
+xsegment2_copy segment2_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment2_switch segment2_ref fire2_vin_n segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment2_dump_switch segment2_dump fire2_vin segment2_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment2_dump segment2_dump segment2_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment2_diode segment2_ref segment2_ref segment2_ref_foot vss sg13_hv_nmos w=24u l=1u ; one finger of the segment device
+xsegment2_ref_resistor0 segment2_ref_foot segment2_ref_string1 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment2_ref_resistor1 segment2_ref_string1 segment2_ref_string2 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment2_ref_resistor2 segment2_ref_string2 segment2_ref_string3 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment2_ref_resistor3 segment2_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment2_rise_switch segment2_rise fire2_vin_n segment2_ref segment2_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment2_rise_resistor segment2_rise segment2_gate vss rppd w=0.5u l=67u ; about 36 kOhm, spreads the segment over its clock period
+xsegment2_fall_resistor segment2_gate segment2_fall vss rppd w=0.5u l=417u ; about 215 kOhm, its tail still draws while the last segment drops
+xsegment2_fall_switch segment2_fall fire2_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; closed once fire drops, so the gate's fall has its own resistor
+xsegment2 vout segment2_gate segment2_source vss sg13_hv_nmos w=768u l=1u ng=32 ; 3.6 mA, fills the ramp between the clock steps
+xsegment2_sense_resistor segment2_source vss vss rppd w=16u l=1.5u ; 100 mV at full current, a finger's share equal in every segment
+xsegment2_off segment2_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment2_average segment2_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
-xsegment3_copy segment3_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
-xsegment3_switch segment3_ref fire3_vin_n segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment3_dump_switch segment3_dump fire3_vin segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment3_dump segment3_dump segment3_dump vss vss sg13_hv_nmos w=24u l=1u ; c
-xsegment3_diode segment3_ref segment3_ref segment3_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
-xsegment3_ref_resistor0 segment3_ref_foot segment3_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment3_ref_resistor1 segment3_ref_string1 segment3_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment3_ref_resistor2 segment3_ref_string2 segment3_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment3_ref_resistor3 segment3_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment3_rise_switch segment3_rise fire3_vin_n segment3_ref segment3_ref sg13_hv_pmos w=10u l=0.5u ; c
-xsegment3_rise_resistor segment3_rise segment3_gate vss rppd w=0.5u l=67u ; c
-xsegment3_fall_resistor segment3_gate segment3_fall vss rppd w=0.5u l=417u ; c
-xsegment3_fall_switch segment3_fall fire3_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
-xsegment3 vout segment3_gate segment3_source vss sg13_hv_nmos w=768u l=1u ng=32 ; c
-xsegment3_sense_resistor segment3_source vss vss rppd w=16u l=1.5u ; c
-xsegment3_off segment3_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
-xsegment3_average segment3_source sink_sense vss rppd w=1u l=7.5u ; c
+xsegment3_copy segment3_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment3_switch segment3_ref fire3_vin_n segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment3_dump_switch segment3_dump fire3_vin segment3_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment3_dump segment3_dump segment3_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment3_diode segment3_ref segment3_ref segment3_ref_foot vss sg13_hv_nmos w=24u l=1u ; one finger of the segment device
+xsegment3_ref_resistor0 segment3_ref_foot segment3_ref_string1 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment3_ref_resistor1 segment3_ref_string1 segment3_ref_string2 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment3_ref_resistor2 segment3_ref_string2 segment3_ref_string3 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment3_ref_resistor3 segment3_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment3_rise_switch segment3_rise fire3_vin_n segment3_ref segment3_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment3_rise_resistor segment3_rise segment3_gate vss rppd w=0.5u l=67u ; about 36 kOhm, spreads the segment over its clock period
+xsegment3_fall_resistor segment3_gate segment3_fall vss rppd w=0.5u l=417u ; about 215 kOhm, its tail still draws while the last segment drops
+xsegment3_fall_switch segment3_fall fire3_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; closed once fire drops, so the gate's fall has its own resistor
+xsegment3 vout segment3_gate segment3_source vss sg13_hv_nmos w=768u l=1u ng=32 ; 3.6 mA, fills the ramp between the clock steps
+xsegment3_sense_resistor segment3_source vss vss rppd w=16u l=1.5u ; 100 mV at full current, a finger's share equal in every segment
+xsegment3_off segment3_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment3_average segment3_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
-xsegment4_copy segment4_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; c
-xsegment4_switch segment4_ref fire4_vin_n segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment4_dump_switch segment4_dump fire4_vin segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; c
-xsegment4_dump segment4_dump segment4_dump vss vss sg13_hv_nmos w=24u l=1u ; c
-xsegment4_diode segment4_ref segment4_ref segment4_ref_foot vss sg13_hv_nmos w=24u l=1u ; c
-xsegment4_ref_resistor0 segment4_ref_foot segment4_ref_string1 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment4_ref_resistor1 segment4_ref_string1 segment4_ref_string2 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment4_ref_resistor2 segment4_ref_string2 segment4_ref_string3 vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment4_ref_resistor3 segment4_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are forty times the sense resistor, large for matching
-xsegment4_rise_switch segment4_rise fire4_vin_n segment4_ref segment4_ref sg13_hv_pmos w=10u l=0.5u ; c
-xsegment4_rise_resistor segment4_rise segment4_gate vss rppd w=0.5u l=41u ; c
-xsegment4_fall_resistor segment4_gate segment4_fall vss rppd w=0.5u l=254u ; c
-xsegment4_fall_switch segment4_fall fire4_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; c
-xsegment4 vout segment4_gate segment4_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; c
-xsegment4_sense_resistor segment4_source vss vss rppd w=26u l=1.5u ; c
-xsegment4_off segment4_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; c
-xsegment4_average segment4_source sink_sense vss rppd w=1u l=7.5u ; c
+xsegment4_copy segment4_copy ref_out vin vin sg13_hv_pmos w=100u l=2u ng=10 ; half the driver, 112 uA into the segment diode
+xsegment4_switch segment4_ref fire4_vin_n segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; steering switch, about 50 mV at ss and 1.6 V
+xsegment4_dump_switch segment4_dump fire4_vin segment4_copy vin sg13_hv_pmos w=100u l=0.5u ng=4 ; equal to the segment switch
+xsegment4_dump segment4_dump segment4_dump vss vss sg13_hv_nmos w=24u l=1u ; near the diode's voltage, so the copy's drain barely moves and does not kick ref_out
+xsegment4_diode segment4_ref segment4_ref segment4_ref_foot vss sg13_hv_nmos w=24u l=1u ; one finger of the segment device
+xsegment4_ref_resistor0 segment4_ref_foot segment4_ref_string1 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment4_ref_resistor1 segment4_ref_string1 segment4_ref_string2 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment4_ref_resistor2 segment4_ref_string2 segment4_ref_string3 vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment4_ref_resistor3 segment4_ref_string3 vss vss rppd w=2u l=1.5u ; four in series are the sense resistor times the finger count, large for matching
+xsegment4_rise_switch segment4_rise fire4_vin_n segment4_ref segment4_ref sg13_hv_pmos w=10u l=0.5u ; closed while the segment fires, well on its source against the body effect at 2.0 V
+xsegment4_rise_resistor segment4_rise segment4_gate vss rppd w=0.5u l=21u ; about 11 kOhm, ends the rise within 500 ns
+xsegment4_fall_resistor segment4_gate segment4_fall vss rppd w=0.5u l=42u ; about 22 kOhm, the last drop is as steep as the end of the 40 mA/us ramp, which sets the overshoot at light load
+xsegment4_fall_switch segment4_fall fire4_vin_n vss vss sg13_hv_nmos w=2u l=0.5u ; closed once fire drops, so the gate's fall has its own resistor
+xsegment4 vout segment4_gate segment4_source vss sg13_hv_nmos w=1248u l=1u ng=52 ; 5.8 mA, the last drop of the fall
+xsegment4_sense_resistor segment4_source vss vss rppd w=26u l=1.5u ; 100 mV at full current, a finger's share equal in every segment
+xsegment4_off segment4_gate test_en_vin_n vss vss sg13_hv_nmos w=1u l=0.5u ; holds the gate at vss when off
+xsegment4_average segment4_source sink_sense vss rppd w=1u l=7.5u ; 2 kOhm, averages the five sense voltages
 
 * fired sensing on the sink's own current
 * the threshold comes from the same reference as the sink, so it follows the sink's nominal current and not an absolute value
