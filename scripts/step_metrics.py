@@ -10,14 +10,18 @@ largest excursion from it in the edge's own direction (down after the
 load is applied, up after it is released); the ring ratio is the largest
 excursion of the opposite sign after that peak, over the peak.  Settling
 runs from the end of the edge until vout stays within 12 mV of the final
-value.
+value, and settle_us is the worse of the two edges.  An edge whose final
+value lies outside 3% of 1.2 V reads as never settled, the time from the
+end of the edge to the next edge or the end of the run.
 """
 import os
 import sys
 
 import numpy as np
 
+NOMINAL = 1.2
 BAND = 0.012
+REGULATED = 0.036
 FINAL_WINDOW = 0.3e-6
 
 
@@ -47,6 +51,39 @@ def read_wave(path):
     return time, rows[:, header.index("v(vout)")]
 
 
+def final_value(time, vout, stop):
+    span = (time >= stop - FINAL_WINDOW) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasurementError("too few points to take the final value")
+    return float(np.mean(vout[span]))
+
+
+def settle_time(time, vout, end, stop, target, band=BAND):
+    """Time from end until vout stays within band of target, up to stop.
+
+    A wave that is still outside the band at stop reads stop - end.
+    """
+    span = (time >= end) & (time <= stop)
+    t = time[span]
+    if t.size < 2:
+        raise MeasurementError(f"too few points after {end:g} s to judge settling")
+    outside = np.nonzero(np.abs(vout[span] - target) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        return stop - end
+    return float(t[last + 1] - end)
+
+
+def settle_to_final(time, vout, end, stop, final):
+    # a final value outside 3% of 1.2 V is a drift, not a settled output, so
+    # the edge reads as never settled
+    if abs(final - NOMINAL) > REGULATED:
+        return stop - end
+    return settle_time(time, vout, end, stop, final)
+
+
 def edge_figures(time, vout, start, end, stop, direction):
     """Ring ratio and settling time of one edge.
 
@@ -54,13 +91,9 @@ def edge_figures(time, vout, start, end, stop, direction):
     """
     if not time[0] <= start < end < stop <= time[-1] + 1e-12:
         raise MeasurementError(f"edge {start:g} to {end:g} s lies outside the run")
-    final_span = (time >= stop - FINAL_WINDOW) & (time <= stop)
-    if np.count_nonzero(final_span) < 2:
-        raise MeasurementError("too few points to take the final value")
-    final = np.mean(vout[final_span])
+    final = final_value(time, vout, stop)
 
     span = (time >= start) & (time <= stop)
-    t = time[span]
     excursion = direction * (vout[span] - final)
     peak_index = int(np.argmax(excursion))
     peak = excursion[peak_index]
@@ -68,18 +101,7 @@ def edge_figures(time, vout, start, end, stop, direction):
         raise MeasurementError(f"edge at {start:g} s: no peak beyond the settling band")
     opposite = max(0.0, float(np.max(-excursion[peak_index:])))
 
-    after = t >= end
-    outside = np.nonzero(np.abs(excursion[after]) > BAND)[0]
-    if outside.size == 0:
-        settle = 0.0
-    else:
-        last = outside[-1]
-        times_after = t[after]
-        if last + 1 >= times_after.size:
-            settle = stop - end
-        else:
-            settle = times_after[last + 1] - end
-    return opposite / peak, settle
+    return opposite / peak, settle_to_final(time, vout, end, stop, final)
 
 
 def main(argv):
@@ -97,6 +119,7 @@ def main(argv):
     print(f"release_ring_ratio = {release_ratio:.4f}")
     print(f"apply_settle_us = {apply_settle * 1e6:.4f}")
     print(f"release_settle_us = {release_settle * 1e6:.4f}")
+    print(f"settle_us = {max(apply_settle, release_settle) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -107,3 +107,28 @@ def test_command_exits_non_zero_without_data(tmp_path):
                             + [str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "ring_ratio" not in result.stdout
+
+
+@pytest.mark.parametrize("slow_edge", ["apply", "release"])
+def test_settle_is_the_worse_edge(tmp_path, capsys, slow_edge):
+    fast = [(2.0, 1.2), (2.4, 1.05), (3.0, 1.2)]
+    slow = [(2.0, 1.2), (2.4, 1.05), (4.5, 1.2)]
+    apply = slow if slow_edge == "apply" else fast
+    release = [(t + 6.5, 2.4 - v) for t, v in (fast if slow_edge == "apply" else slow)]
+    write_wave(tmp_path, [(0, 1.2)] + apply + release + [(16.0, 1.2)])
+    figures = run(tmp_path, capsys)
+    # the slow edge reaches its band 1.832 us after the edge ends, the fast one 0.452 us
+    assert figures[f"{slow_edge}_settle_us"] == pytest.approx(1.832, abs=0.005)
+    assert figures["settle_us"] == pytest.approx(1.832, abs=0.005)
+    other = "release" if slow_edge == "apply" else "apply"
+    assert figures[f"{other}_settle_us"] == pytest.approx(0.452, abs=0.005)
+
+
+def test_drifting_final_value_never_settles(tmp_path, capsys):
+    # after the release vout creeps down from 1.33 V and is still 50 mV high at the end
+    points = [(0, 1.2), (2.0, 1.2), (2.4, 1.05), (3.0, 1.2), (8.5, 1.2), (9.1, 1.35), (9.5, 1.33),
+              (16.0, 1.25)]
+    write_wave(tmp_path, points)
+    figures = run(tmp_path, capsys)
+    assert figures["release_settle_us"] == pytest.approx(7.0, abs=0.005)
+    assert figures["apply_settle_us"] == pytest.approx(0.452, abs=0.005)

@@ -1,0 +1,63 @@
+colza-rail supply step, 1.6 to 2.0 V in 1 us and back
+.include cells/colza_ldo.sp
+
+* input stepped at 2 and 10 us through the supply's own resistance
+vin_src vin_src 0 pwl(0 1.6 2u 1.6 3u 2.0 10u 2.0 11u 1.6)
+rin vin_src vin 0.5
+vdig vdig 0 {vdig}
+ven en_src 0 {vdig}
+ren en_src en 1k
+
+* reference and thresholds
+vref vref_src 0 0.6
+rref vref_src vref 10k
+vthl thr_lo_src 0 1.0
+rthl thr_lo_src thr_lo 10k
+vthh thr_hi_src 0 1.4
+rthh thr_hi_src thr_hi 10k
+
+* test cell held off
+vtest ctl_src 0 0
+rtest_en ctl_src test_en 1k
+rcheck ctl_src check 1k
+rfire0 ctl_src fire0 1k
+rfire1 ctl_src fire1 1k
+rfire2 ctl_src fire2 1k
+rfire3 ctl_src fire3 1k
+rfire4 ctl_src fire4 1k
+rclear ctl_src clear 1k
+
+xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+
+* domain load
+xcl vout 0 cap_cmim w=365.15u l=365.15u
+iload vout 0 {iload}
+
+.control
+set num_threads=1
+save v(vout) v(xdut.ibias)
+tran 2n 18u
+meas tran vpre avg v(vout) from=1.5u to=2u
+meas tran ibias_pre find v(xdut.ibias) at=1.9u
+meas tran vhigh_pre avg v(vout) from=9.5u to=10u
+meas tran up_max max v(vout) from=2u to=10u
+meas tran up_min min v(vout) from=2u to=10u
+meas tran down_max max v(vout) from=10u to=18u
+meas tran down_min min v(vout) from=10u to=18u
+if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
+  let rise = up_max - vpre
+  let dip = vpre - up_min
+  let up_mv = 500*(rise + dip + abs(rise - dip))
+  let rise = down_max - vhigh_pre
+  let dip = vhigh_pre - down_min
+  let down_mv = 500*(rise + dip + abs(rise - dip))
+  echo "up_mv = $&up_mv"
+  echo "down_mv = $&down_mv"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata line_wave.txt v(vout)
+else
+  echo "no figure: vout $&vpre V, detector bias $&ibias_pre V before the step"
+end
+.endc
+.end
