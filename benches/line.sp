@@ -35,27 +35,14 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-save v(vout) v(xdut.ibias)
+save v(vout) v(xdut.gate) v(xdut.ibias)
 tran 2n 18u
 meas tran vpre avg v(vout) from=1.5u to=2u
 meas tran ibias_pre find v(xdut.ibias) at=1.9u
-meas tran vhigh_pre avg v(vout) from=9.5u to=10u
-meas tran up_max max v(vout) from=2u to=10u
-meas tran up_min min v(vout) from=2u to=10u
-meas tran down_max max v(vout) from=10u to=18u
-meas tran down_min min v(vout) from=10u to=18u
 if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
-  let rise = up_max - vpre
-  let dip = vpre - up_min
-  let up_mv = 500*(rise + dip + abs(rise - dip))
-  let rise = down_max - vhigh_pre
-  let dip = vhigh_pre - down_min
-  let down_mv = 500*(rise + dip + abs(rise - dip))
-  echo "up_mv = $&up_mv"
-  echo "down_mv = $&down_mv"
   set wr_singlescale
   set wr_vecnames
-  wrdata line_wave.txt v(vout)
+  wrdata line_wave.txt v(vout) v(xdut.gate)
 else
   echo "no figure: vout $&vpre V, detector bias $&ibias_pre V before the step"
 end

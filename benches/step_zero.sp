@@ -12,7 +12,7 @@ iload vout 0 pwl(0 0 2u 0 2.5u 20m 8.5u 20m 9u 0)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.ibias)
+save v(vout) v(xdut.gate) v(xdut.ibias)
 tran 2n 16u
 meas tran vpre avg v(vout) from=1.5u to=2u
 meas tran ibias_pre find v(xdut.ibias) at=1.9u
@@ -25,7 +25,7 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   echo "overshoot_mv = $&overshoot"
   set wr_singlescale
   set wr_vecnames
-  wrdata step_wave.txt v(vout)
+  wrdata step_wave.txt v(vout) v(xdut.gate)
 else
   echo "no figure: vout $&vpre V, detector bias $&ibias_pre V before the step"
 end

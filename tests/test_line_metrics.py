@@ -41,6 +41,31 @@ def test_known_answer(tmp_path, capsys):
     assert figures["down_settle_us"] == pytest.approx(1.76, abs=0.005)
     assert figures["settle_us"] == pytest.approx(1.76, abs=0.005)
     assert figures["up_final_v"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["up_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["down_mv"] == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_excursion_is_the_larger_side(tmp_path, capsys, swapped):
+    # each edge moves vout both ways by unequal amounts; swapping flips which side is larger
+    up_rise, up_dip, down_dip, down_rise = (0.040, 0.090, 0.055, 0.065) if swapped else (0.090, 0.040, 0.065, 0.055)
+    points = [(0, 1.2), (2.0, 1.2), (2.5, 1.2 + up_rise), (3.0, 1.2 - up_dip), (3.5, 1.2), (10.0, 1.2),
+              (10.5, 1.2 - down_dip), (11.0, 1.2 + down_rise), (11.5, 1.2), (18.0, 1.2)]
+    write_wave(tmp_path, points)
+    figures = run(tmp_path, capsys)
+    assert figures["up_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["down_mv"] == pytest.approx(65, abs=0.5)
+
+
+def test_excursion_from_the_value_before_the_edge(tmp_path, capsys):
+    # vout settles 20 mV higher on the high input, so the final value is not the reference
+    points = [(0, 1.2), (2.0, 1.2), (3.0, 1.30), (4.0, 1.22), (10.0, 1.22), (11.0, 1.14), (12.0, 1.2),
+              (18.0, 1.2)]
+    write_wave(tmp_path, points)
+    figures = run(tmp_path, capsys)
+    assert figures["up_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["down_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["up_final_v"] == pytest.approx(1.22, abs=1e-4)
 
 
 def test_worse_edge_in_either_order(tmp_path, capsys):
