@@ -4,6 +4,10 @@ SHELL := /bin/bash
 CONFIG := signoff/colza_rail.toml
 CORNER ?= typical
 PYTHON ?= python3
+SIM_JOBS ?= 2
+
+# written only once every corner has run, so that detector-loop never reads a partial sweep
+VALUES_LOG := build/sweeps/fda_values.log
 
 .PHONY: all setup cosim step sim test unit signoff pending plot mismatch crossings fda-values clean
 
@@ -52,10 +56,15 @@ crossings: cosim gds
 
 fda-values:
 	mkdir -p build/sweeps
+	rm -f $(VALUES_LOG)
 	for corner in typical slow_cold fast_hot; do \
-		signoff sim --schematic signoff/sweeps/colza_values.toml fda_values --corner $$corner \
+		signoff sim --schematic signoff/sweeps/colza_values.toml fda_values --corner $$corner -j $(SIM_JOBS) \
 			--out build/sweeps/values.$$corner || exit 1; \
-	done | tee build/sweeps/fda_values.log
+	done | tee $(VALUES_LOG).partial
+	mv $(VALUES_LOG).partial $(VALUES_LOG)
+
+$(VALUES_LOG): benches/fda_values.sp signoff/sweeps/colza_values.toml $(wildcard cells/colza_*.sp)
+	$(MAKE) --no-print-directory fda-values
 
 # doc/step_corners.png: vout and the gate at 85 C at each corner, from the step bench
 STEP_PLOT_RUNS := $(foreach corner,typical slow_cold fast_hot,build/sweeps/plot.$(corner)/spec/step/$(corner)_temp_85/step_wave.txt)

@@ -23,58 +23,94 @@ iload vout 0 pwl(0 0.1m 2u 0.1m 2.5u 20m 8.5u 20m 9u 0.1m)
 
 .control
 set num_threads=1
+
+* instances by role; a redrawn detector changes these lines and the detector's own
+* lines after the transient, with their saves
+set dev_detector = @n.xfda.xm18.nsg13_hv_pmos
+set dev_mirror = @n.xfda.xm19.nsg13_hv_nmos
+set dev_offset = @n.xfda.xmoffn.nsg13_hv_nmos
+set dev_pull = @n.xfda.xm20.nsg13_hv_nmos
+set dev_copy = @n.xfda.xm24.nsg13_hv_nmos
+set dev_turn = @n.xfda.xm25.nsg13_hv_pmos
+set dev_inject = @n.xfda.xm26.nsg13_hv_pmos
+set dev_rise = @n.xfda.xm21.nsg13_hv_nmos
+set dev_reverse = @n.xfda.xm23.nsg13_hv_pmos
+set dev_replica = @n.xfda.xrise_replica.nsg13_hv_pmos
+set dev_pass = @n.xpass.xmp.nsg13_hv_pmos
+set dev_ea_fb = @n.xea.xinput_fb.nsg13_hv_pmos
+set dev_ea_ref = @n.xea.xinput_ref.nsg13_hv_pmos
+set dev_ea_out_p = @n.xea.xout_p.nsg13_hv_pmos
+set dev_ea_out_n = @n.xea.xout_n.nsg13_hv_nmos
+set dev_ea_up = @n.xea.xup_out.nsg13_hv_pmos
+set dev_ea_down_sense = @n.xea.xdown_sense_diode.nsg13_hv_pmos
+set dev_ea_down_gain = @n.xea.xdown_gain.nsg13_hv_pmos
+set dev_ea_down_diode = @n.xea.xdown_diode.nsg13_hv_nmos
+set dev_ea_down = @n.xea.xdown_out.nsg13_hv_nmos
+set dev_ea_up_limit = @n.xea.xup_limit.nsg13_hv_pmos
+
 save v(vout) v(ibias)
-+ @n.xfda.xm18.nsg13_hv_pmos[gm] @n.xfda.xm19.nsg13_hv_nmos[gm]
-+ @n.xfda.xm20.nsg13_hv_nmos[gm] @n.xfda.xm20.nsg13_hv_nmos[gds]
-+ @n.xpass.xmp.nsg13_hv_pmos[gm] @n.xpass.xmp.nsg13_hv_pmos[cgd] @n.xpass.xmp.nsg13_hv_pmos[cgs]
-+ @n.xpass.xmp.nsg13_hv_pmos[cgdol] @n.xpass.xmp.nsg13_hv_pmos[cgsol]
-+ @n.xpass.xmp.nsg13_hv_pmos[gds] @n.xpass.xmp.nsg13_hv_pmos[cjd] @n.xfda.xm18.nsg13_hv_pmos[gds]
-+ @n.xfda.xm18.nsg13_hv_pmos[cgg] @n.xfda.xm18.nsg13_hv_pmos[cgsol]
-+ @n.xfda.xm18.nsg13_hv_pmos[cgdol] @n.xfda.xm18.nsg13_hv_pmos[cjd] @n.xfda.xm19.nsg13_hv_nmos[gds]
-+ @n.xfda.xm19.nsg13_hv_nmos[cgg] @n.xfda.xm19.nsg13_hv_nmos[cgsol]
-+ @n.xfda.xm19.nsg13_hv_nmos[cgdol] @n.xfda.xm19.nsg13_hv_nmos[cjd]
-+ @n.xfda.xmoffn.nsg13_hv_nmos[gds] @n.xfda.xmoffn.nsg13_hv_nmos[cjd]
-+ @n.xfda.xm20.nsg13_hv_nmos[cgg] @n.xfda.xm20.nsg13_hv_nmos[cgsol]
-+ @n.xfda.xm20.nsg13_hv_nmos[cgdol] @n.xfda.xm20.nsg13_hv_nmos[cjd] @n.xfda.xm24.nsg13_hv_nmos[gm]
-+ @n.xfda.xm24.nsg13_hv_nmos[gds] @n.xfda.xm24.nsg13_hv_nmos[cgg] @n.xfda.xm24.nsg13_hv_nmos[cgsol]
-+ @n.xfda.xm24.nsg13_hv_nmos[cgdol] @n.xfda.xm24.nsg13_hv_nmos[cjd] @n.xfda.xm25.nsg13_hv_pmos[gm]
-+ @n.xfda.xm25.nsg13_hv_pmos[gds] @n.xfda.xm25.nsg13_hv_pmos[cgg] @n.xfda.xm25.nsg13_hv_pmos[cgsol]
-+ @n.xfda.xm25.nsg13_hv_pmos[cgdol] @n.xfda.xm25.nsg13_hv_pmos[cjd] @n.xfda.xm26.nsg13_hv_pmos[gm]
-+ @n.xfda.xm26.nsg13_hv_pmos[gds] @n.xfda.xm26.nsg13_hv_pmos[cgg] @n.xfda.xm26.nsg13_hv_pmos[cgsol]
-+ @n.xfda.xm26.nsg13_hv_pmos[cgdol] @n.xfda.xm26.nsg13_hv_pmos[cjd] @n.xfda.xm21.nsg13_hv_nmos[cgg]
-+ @n.xfda.xm21.nsg13_hv_nmos[cgsol] @n.xfda.xm21.nsg13_hv_nmos[cgdol]
-+ @n.xfda.xm23.nsg13_hv_pmos[gds] @n.xfda.xm23.nsg13_hv_pmos[cjd] @n.xea.xinput_fb.nsg13_hv_pmos[gm]
-+ @n.xea.xinput_ref.nsg13_hv_pmos[gm] @n.xea.xout_p.nsg13_hv_pmos[gds]
-+ @n.xea.xout_p.nsg13_hv_pmos[cjd] @n.xea.xout_n.nsg13_hv_nmos[gds] @n.xea.xout_n.nsg13_hv_nmos[cjd]
-+ @n.xea.xup_out.nsg13_hv_pmos[gds] @n.xea.xup_out.nsg13_hv_pmos[cjd]
-+ @n.xea.xdown_sense_diode.nsg13_hv_pmos[gm] @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgg]
-+ @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgsol] @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgdol]
-+ @n.xea.xdown_sense_diode.nsg13_hv_pmos[cjd] @n.xea.xdown_gain.nsg13_hv_pmos[gm]
-+ @n.xea.xdown_gain.nsg13_hv_pmos[cgg] @n.xea.xdown_gain.nsg13_hv_pmos[cgsol]
-+ @n.xea.xdown_gain.nsg13_hv_pmos[cgdol] @n.xea.xdown_gain.nsg13_hv_pmos[cjd]
-+ @n.xea.xdown_diode.nsg13_hv_nmos[gm] @n.xea.xdown_diode.nsg13_hv_nmos[cgg]
-+ @n.xea.xdown_diode.nsg13_hv_nmos[cgsol] @n.xea.xdown_diode.nsg13_hv_nmos[cgdol]
-+ @n.xea.xdown_diode.nsg13_hv_nmos[cjd] @n.xea.xdown_out.nsg13_hv_nmos[gm]
-+ @n.xea.xdown_out.nsg13_hv_nmos[gds] @n.xea.xdown_out.nsg13_hv_nmos[cgg]
-+ @n.xea.xdown_out.nsg13_hv_nmos[cgsol] @n.xea.xdown_out.nsg13_hv_nmos[cgdol]
-+ @n.xea.xdown_out.nsg13_hv_nmos[cjd]
-+ @n.xea.xup_limit.nsg13_hv_pmos[cgg] @n.xea.xup_limit.nsg13_hv_pmos[cgsol] @n.xea.xup_limit.nsg13_hv_pmos[cgdol]
-+ @n.xfda.xrise_replica.nsg13_hv_pmos[cgg] @n.xfda.xrise_replica.nsg13_hv_pmos[cgsol] @n.xfda.xrise_replica.nsg13_hv_pmos[cgdol]
++ {$dev_detector}[gm] {$dev_mirror}[gm]
++ {$dev_pull}[gm] {$dev_pull}[gds]
++ {$dev_pass}[gm] {$dev_pass}[cgd] {$dev_pass}[cgs]
++ {$dev_pass}[cgdol] {$dev_pass}[cgsol]
++ {$dev_pass}[gds] {$dev_pass}[cjd] {$dev_detector}[gds]
++ {$dev_detector}[cgg] {$dev_detector}[cgsol]
++ {$dev_detector}[cgdol] {$dev_detector}[cjd] {$dev_mirror}[gds]
++ {$dev_mirror}[cgg] {$dev_mirror}[cgsol]
++ {$dev_mirror}[cgdol] {$dev_mirror}[cjd]
++ {$dev_offset}[gds] {$dev_offset}[cjd]
++ {$dev_pull}[cgg] {$dev_pull}[cgsol]
++ {$dev_pull}[cgdol] {$dev_pull}[cjd] {$dev_copy}[gm]
++ {$dev_copy}[gds] {$dev_copy}[cgg] {$dev_copy}[cgsol]
++ {$dev_copy}[cgdol] {$dev_copy}[cjd] {$dev_turn}[gm]
++ {$dev_turn}[gds] {$dev_turn}[cgg] {$dev_turn}[cgsol]
++ {$dev_turn}[cgdol] {$dev_turn}[cjd] {$dev_inject}[gm]
++ {$dev_inject}[gds] {$dev_inject}[cgg] {$dev_inject}[cgsol]
++ {$dev_inject}[cgdol] {$dev_inject}[cjd] {$dev_rise}[cgg]
++ {$dev_rise}[cgsol] {$dev_rise}[cgdol]
++ {$dev_reverse}[gds] {$dev_reverse}[cjd] {$dev_ea_fb}[gm]
++ {$dev_ea_ref}[gm] {$dev_ea_out_p}[gds]
++ {$dev_ea_out_p}[cjd] {$dev_ea_out_n}[gds] {$dev_ea_out_n}[cjd]
++ {$dev_ea_up}[gds] {$dev_ea_up}[cjd]
++ {$dev_ea_down_sense}[gm] {$dev_ea_down_sense}[cgg]
++ {$dev_ea_down_sense}[cgsol] {$dev_ea_down_sense}[cgdol]
++ {$dev_ea_down_sense}[cjd] {$dev_ea_down_gain}[gm]
++ {$dev_ea_down_gain}[cgg] {$dev_ea_down_gain}[cgsol]
++ {$dev_ea_down_gain}[cgdol] {$dev_ea_down_gain}[cjd]
++ {$dev_ea_down_diode}[gm] {$dev_ea_down_diode}[cgg]
++ {$dev_ea_down_diode}[cgsol] {$dev_ea_down_diode}[cgdol]
++ {$dev_ea_down_diode}[cjd] {$dev_ea_down}[gm]
++ {$dev_ea_down}[gds] {$dev_ea_down}[cgg]
++ {$dev_ea_down}[cgsol] {$dev_ea_down}[cgdol]
++ {$dev_ea_down}[cjd]
++ {$dev_ea_up_limit}[cgg] {$dev_ea_up_limit}[cgsol] {$dev_ea_up_limit}[cgdol]
++ {$dev_replica}[cgg] {$dev_replica}[cgsol] {$dev_replica}[cgdol]
 tran 1n 3u
 meas tran vpre avg v(vout) from=1.5u to=2u
 meas tran ibias_pre find v(ibias) at=1.9u
 meas tran t_dip min_at v(vout) from=2u to=2.5u
-let gm18 = @n.xfda.xm18.nsg13_hv_pmos[gm]
-let gm19 = @n.xfda.xm19.nsg13_hv_nmos[gm]
-let gm20 = @n.xfda.xm20.nsg13_hv_nmos[gm]
-let gds20 = @n.xfda.xm20.nsg13_hv_nmos[gds]
-let gmp = @n.xpass.xmp.nsg13_hv_pmos[gm]
-let cgd = @n.xpass.xmp.nsg13_hv_pmos[cgd]
-let cgs = @n.xpass.xmp.nsg13_hv_pmos[cgs]
-let cgdol = @n.xpass.xmp.nsg13_hv_pmos[cgdol]
-let cgsol = @n.xpass.xmp.nsg13_hv_pmos[cgsol]
-meas tran gm18_rest find gm18 at=1.9u
-meas tran gm18_dip find gm18 at=t_dip
+
+* the detector seen from its sense node: its transconductance and the capacitance there
+* besides cf (a common-gate detector with cf on its source adds its body transconductance
+* and takes its source-side capacitances)
+let gm_detector = {$dev_detector}[gm]
+let c_sense = {$dev_detector}[cgg] + {$dev_detector}[cgsol] + {$dev_detector}[cgdol]
+let gds_detector = {$dev_detector}[gds]
+let cjd_detector = {$dev_detector}[cjd]
+meas tran gm_detector_rest find gm_detector at=1.9u
+meas tran gm_detector_dip find gm_detector at=t_dip
+meas tran c_sense_dip find c_sense at=t_dip
+meas tran gds_detector_dip find gds_detector at=t_dip
+meas tran cjd_detector_dip find cjd_detector at=t_dip
+
+let gm19 = {$dev_mirror}[gm]
+let gm20 = {$dev_pull}[gm]
+let gds20 = {$dev_pull}[gds]
+let gmp = {$dev_pass}[gm]
+let cgd = {$dev_pass}[cgd]
+let cgs = {$dev_pass}[cgs]
+let cgdol = {$dev_pass}[cgdol]
+let cgsol = {$dev_pass}[cgsol]
 meas tran gm19_dip find gm19 at=t_dip
 meas tran gm20_dip find gm20 at=t_dip
 meas tran gds20_dip find gds20 at=t_dip
@@ -85,61 +121,55 @@ meas tran cgdol_dip find cgdol at=t_dip
 meas tran cgsol_dip find cgsol at=t_dip
 
 * the rest of the detector loop, the injection mirror and the amplifier's output
-let gdsp = @n.xpass.xmp.nsg13_hv_pmos[gds]
-let cjdp = @n.xpass.xmp.nsg13_hv_pmos[cjd]
-let gds18 = @n.xfda.xm18.nsg13_hv_pmos[gds]
-let cg18 = @n.xfda.xm18.nsg13_hv_pmos[cgg] + @n.xfda.xm18.nsg13_hv_pmos[cgsol] + @n.xfda.xm18.nsg13_hv_pmos[cgdol]
-let cjd18 = @n.xfda.xm18.nsg13_hv_pmos[cjd]
-let gds19 = @n.xfda.xm19.nsg13_hv_nmos[gds]
-let cg19 = @n.xfda.xm19.nsg13_hv_nmos[cgg] + @n.xfda.xm19.nsg13_hv_nmos[cgsol] + @n.xfda.xm19.nsg13_hv_nmos[cgdol]
-let cjd19 = @n.xfda.xm19.nsg13_hv_nmos[cjd]
-let gdsoff = @n.xfda.xmoffn.nsg13_hv_nmos[gds]
-let cjdoff = @n.xfda.xmoffn.nsg13_hv_nmos[cjd]
-let cg20 = @n.xfda.xm20.nsg13_hv_nmos[cgg] + @n.xfda.xm20.nsg13_hv_nmos[cgsol] + @n.xfda.xm20.nsg13_hv_nmos[cgdol]
-let cjd20 = @n.xfda.xm20.nsg13_hv_nmos[cjd]
-let gm24 = @n.xfda.xm24.nsg13_hv_nmos[gm]
-let gds24 = @n.xfda.xm24.nsg13_hv_nmos[gds]
-let cg24 = @n.xfda.xm24.nsg13_hv_nmos[cgg] + @n.xfda.xm24.nsg13_hv_nmos[cgsol] + @n.xfda.xm24.nsg13_hv_nmos[cgdol]
-let cjd24 = @n.xfda.xm24.nsg13_hv_nmos[cjd]
-let gm25 = @n.xfda.xm25.nsg13_hv_pmos[gm]
-let gds25 = @n.xfda.xm25.nsg13_hv_pmos[gds]
-let cg25 = @n.xfda.xm25.nsg13_hv_pmos[cgg] + @n.xfda.xm25.nsg13_hv_pmos[cgsol] + @n.xfda.xm25.nsg13_hv_pmos[cgdol]
-let cjd25 = @n.xfda.xm25.nsg13_hv_pmos[cjd]
-let gm26 = @n.xfda.xm26.nsg13_hv_pmos[gm]
-let gds26 = @n.xfda.xm26.nsg13_hv_pmos[gds]
-let cg26 = @n.xfda.xm26.nsg13_hv_pmos[cgg] + @n.xfda.xm26.nsg13_hv_pmos[cgsol] + @n.xfda.xm26.nsg13_hv_pmos[cgdol]
-let cjd26 = @n.xfda.xm26.nsg13_hv_pmos[cjd]
-let cg21 = @n.xfda.xm21.nsg13_hv_nmos[cgg] + @n.xfda.xm21.nsg13_hv_nmos[cgsol] + @n.xfda.xm21.nsg13_hv_nmos[cgdol]
-let gds23 = @n.xfda.xm23.nsg13_hv_pmos[gds]
-let cjd23 = @n.xfda.xm23.nsg13_hv_pmos[cjd]
-let gm_fb = @n.xea.xinput_fb.nsg13_hv_pmos[gm]
-let gm_ref = @n.xea.xinput_ref.nsg13_hv_pmos[gm]
-let gds_out_p = @n.xea.xout_p.nsg13_hv_pmos[gds]
-let cjd_out_p = @n.xea.xout_p.nsg13_hv_pmos[cjd]
-let gds_out_n = @n.xea.xout_n.nsg13_hv_nmos[gds]
-let cjd_out_n = @n.xea.xout_n.nsg13_hv_nmos[cjd]
-let gds_up = @n.xea.xup_out.nsg13_hv_pmos[gds]
-let cjd_up = @n.xea.xup_out.nsg13_hv_pmos[cjd]
-let gm_sense = @n.xea.xdown_sense_diode.nsg13_hv_pmos[gm]
-let cg_sense = @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgg] + @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgsol] + @n.xea.xdown_sense_diode.nsg13_hv_pmos[cgdol]
-let cjd_sense = @n.xea.xdown_sense_diode.nsg13_hv_pmos[cjd]
-let gm_gain = @n.xea.xdown_gain.nsg13_hv_pmos[gm]
-let cg_gain = @n.xea.xdown_gain.nsg13_hv_pmos[cgg] + @n.xea.xdown_gain.nsg13_hv_pmos[cgsol] + @n.xea.xdown_gain.nsg13_hv_pmos[cgdol]
-let cjd_gain = @n.xea.xdown_gain.nsg13_hv_pmos[cjd]
-let gm_diode = @n.xea.xdown_diode.nsg13_hv_nmos[gm]
-let cg_diode = @n.xea.xdown_diode.nsg13_hv_nmos[cgg] + @n.xea.xdown_diode.nsg13_hv_nmos[cgsol] + @n.xea.xdown_diode.nsg13_hv_nmos[cgdol]
-let cjd_diode = @n.xea.xdown_diode.nsg13_hv_nmos[cjd]
-let gm_down = @n.xea.xdown_out.nsg13_hv_nmos[gm]
-let gds_down = @n.xea.xdown_out.nsg13_hv_nmos[gds]
-let cg_down = @n.xea.xdown_out.nsg13_hv_nmos[cgg] + @n.xea.xdown_out.nsg13_hv_nmos[cgsol] + @n.xea.xdown_out.nsg13_hv_nmos[cgdol]
-let cjd_down = @n.xea.xdown_out.nsg13_hv_nmos[cjd]
-let cg_limit = @n.xea.xup_limit.nsg13_hv_pmos[cgg] + @n.xea.xup_limit.nsg13_hv_pmos[cgsol] + @n.xea.xup_limit.nsg13_hv_pmos[cgdol]
-let cg_replica = @n.xfda.xrise_replica.nsg13_hv_pmos[cgg] + @n.xfda.xrise_replica.nsg13_hv_pmos[cgsol] + @n.xfda.xrise_replica.nsg13_hv_pmos[cgdol]
+let gdsp = {$dev_pass}[gds]
+let cjdp = {$dev_pass}[cjd]
+let gds19 = {$dev_mirror}[gds]
+let cg19 = {$dev_mirror}[cgg] + {$dev_mirror}[cgsol] + {$dev_mirror}[cgdol]
+let cjd19 = {$dev_mirror}[cjd]
+let gdsoff = {$dev_offset}[gds]
+let cjdoff = {$dev_offset}[cjd]
+let cg20 = {$dev_pull}[cgg] + {$dev_pull}[cgsol] + {$dev_pull}[cgdol]
+let cjd20 = {$dev_pull}[cjd]
+let gm24 = {$dev_copy}[gm]
+let gds24 = {$dev_copy}[gds]
+let cg24 = {$dev_copy}[cgg] + {$dev_copy}[cgsol] + {$dev_copy}[cgdol]
+let cjd24 = {$dev_copy}[cjd]
+let gm25 = {$dev_turn}[gm]
+let gds25 = {$dev_turn}[gds]
+let cg25 = {$dev_turn}[cgg] + {$dev_turn}[cgsol] + {$dev_turn}[cgdol]
+let cjd25 = {$dev_turn}[cjd]
+let gm26 = {$dev_inject}[gm]
+let gds26 = {$dev_inject}[gds]
+let cg26 = {$dev_inject}[cgg] + {$dev_inject}[cgsol] + {$dev_inject}[cgdol]
+let cjd26 = {$dev_inject}[cjd]
+let cg21 = {$dev_rise}[cgg] + {$dev_rise}[cgsol] + {$dev_rise}[cgdol]
+let gds23 = {$dev_reverse}[gds]
+let cjd23 = {$dev_reverse}[cjd]
+let gm_fb = {$dev_ea_fb}[gm]
+let gm_ref = {$dev_ea_ref}[gm]
+let gds_out_p = {$dev_ea_out_p}[gds]
+let cjd_out_p = {$dev_ea_out_p}[cjd]
+let gds_out_n = {$dev_ea_out_n}[gds]
+let cjd_out_n = {$dev_ea_out_n}[cjd]
+let gds_up = {$dev_ea_up}[gds]
+let cjd_up = {$dev_ea_up}[cjd]
+let gm_sense = {$dev_ea_down_sense}[gm]
+let cg_sense = {$dev_ea_down_sense}[cgg] + {$dev_ea_down_sense}[cgsol] + {$dev_ea_down_sense}[cgdol]
+let cjd_sense = {$dev_ea_down_sense}[cjd]
+let gm_gain = {$dev_ea_down_gain}[gm]
+let cg_gain = {$dev_ea_down_gain}[cgg] + {$dev_ea_down_gain}[cgsol] + {$dev_ea_down_gain}[cgdol]
+let cjd_gain = {$dev_ea_down_gain}[cjd]
+let gm_diode = {$dev_ea_down_diode}[gm]
+let cg_diode = {$dev_ea_down_diode}[cgg] + {$dev_ea_down_diode}[cgsol] + {$dev_ea_down_diode}[cgdol]
+let cjd_diode = {$dev_ea_down_diode}[cjd]
+let gm_down = {$dev_ea_down}[gm]
+let gds_down = {$dev_ea_down}[gds]
+let cg_down = {$dev_ea_down}[cgg] + {$dev_ea_down}[cgsol] + {$dev_ea_down}[cgdol]
+let cjd_down = {$dev_ea_down}[cjd]
+let cg_limit = {$dev_ea_up_limit}[cgg] + {$dev_ea_up_limit}[cgsol] + {$dev_ea_up_limit}[cgdol]
+let cg_replica = {$dev_replica}[cgg] + {$dev_replica}[cgsol] + {$dev_replica}[cgdol]
 meas tran gdsp_dip find gdsp at=t_dip
 meas tran cjdp_dip find cjdp at=t_dip
-meas tran gds18_dip find gds18 at=t_dip
-meas tran cg18_dip find cg18 at=t_dip
-meas tran cjd18_dip find cjd18 at=t_dip
 meas tran gds19_dip find gds19 at=t_dip
 meas tran cg19_dip find cg19 at=t_dip
 meas tran cjd19_dip find cjd19 at=t_dip
@@ -192,8 +222,8 @@ let cc = 81.6*81.6*1.5e-15 + 4*81.6*40e-18
 let cl = 365.15*365.15*1.5e-15 + 4*365.15*40e-18
 if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let t_dip_ns = 1e9*(t_dip - 2u)
-  let gm18_rest_us = 1e6*gm18_rest
-  let gm18_dip_us = 1e6*gm18_dip
+  let gm_detector_rest_us = 1e6*gm_detector_rest
+  let gm_detector_dip_us = 1e6*gm_detector_dip
   let gm19_dip_us = 1e6*gm19_dip
   let gm20_dip_us = 1e6*gm20_dip
   let r20_dip_kohm = 1e-3/gds20_dip
@@ -203,12 +233,23 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let cf_pf = 1e12*cf
   let cc_pf = 1e12*cc
   let cl_pf = 1e12*cl
-  let lhp_zero_mhz = 1e-6/(2*pi*r20_dip_kohm*1e3*cf)
   let gate_drain_zero_mhz = 1e-6*gmp_dip/(2*pi*1e-12*cgd_pass_pf)
   let miller_zero_mhz = 1e-6*gmp_dip/(2*pi*(cc + 1e-12*cgd_pass_pf))
+
+  * output node's zeros: detector gm times each mirror's gm ratio times cf's coupling
+  let coupling = cf/(cf + c_sense_dip)
+  let gd_ms = 1e3*gm_detector_dip*(gm20_dip/gm19_dip)*coupling
+  let gi_ms = 1e3*gm_detector_dip*(gm24_dip/gm19_dip)*(gm26_dip/gm25_dip)*coupling
+  * every capacitance on the gate, with cc and the 60 fF wiring estimate of colza_pass
+  let cg_pass = cgs_dip + cgsol_dip + cgd_dip + cgdol_dip
+  let cg_drains = cjd20_dip + cjd23_dip + cjd_out_p_dip + cjd_out_n_dip + cjd_up_dip + cjd_down_dip
+  let cg_pf = 1e12*(cc + cg_pass + cg_drains + cg_limit_dip + cg_replica_dip + 60e-15)
+  let g_gate_us = 1e6*(gds20_dip + gds23_dip + gds_out_p_dip + gds_out_n_dip + gds_up_dip + gds_down_dip)
+  let g_out_us = 1e6*(gdsp_dip + gds26_dip)
+
   echo "t_dip_ns = $&t_dip_ns"
-  echo "gm18_rest_us = $&gm18_rest_us"
-  echo "gm18_dip_us = $&gm18_dip_us"
+  echo "gm_detector_rest_us = $&gm_detector_rest_us"
+  echo "gm_detector_dip_us = $&gm_detector_dip_us"
   echo "gm19_dip_us = $&gm19_dip_us"
   echo "gm20_dip_us = $&gm20_dip_us"
   echo "r20_dip_kohm = $&r20_dip_kohm"
@@ -218,9 +259,13 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   echo "cf_pf = $&cf_pf"
   echo "cc_pf = $&cc_pf"
   echo "cl_pf = $&cl_pf"
-  echo "lhp_zero_mhz = $&lhp_zero_mhz"
   echo "gate_drain_zero_mhz = $&gate_drain_zero_mhz"
   echo "miller_zero_mhz = $&miller_zero_mhz"
+  echo "gd_ms = $&gd_ms"
+  echo "gi_ms = $&gi_ms"
+  echo "cg_pf = $&cg_pf"
+  echo "g_gate_us = $&g_gate_us"
+  echo "g_out_us = $&g_out_us"
 else
   echo "no figure: vout $&vpre V, detector bias $&ibias_pre V before the step"
 end

@@ -31,6 +31,7 @@ VALUES_ARGUMENTS := $(foreach corner,$(CURVE_CORNERS),$(foreach temp,-40 27 85,\
 STEP_ARGUMENTS := --step typical_27 $(CURVES).step/spec/step/typical \
 	$(foreach temp,-40 85,--step typical_$(temp) $(CURVES).step/spec/step/typical_temp_$(temp))
 
-detector-loop: fda-values gds
-	signoff sim $(CONFIG) step --corner typical --samples 0 --out $(CURVES).step
+# reruns fda-values only when the deck, its configuration or a cell is newer than its log
+detector-loop: $(VALUES_LOG) gds
+	signoff sim $(CONFIG) step --corner typical --samples 0 -j $(SIM_JOBS) --out $(CURVES).step
 	$(PYTHON) scripts/detector_loop.py $(VALUES_ARGUMENTS) $(STEP_ARGUMENTS) | tee build/sweeps/detector_loop.log

@@ -20,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loopgain import MeasurementError, loop_gain, phase_margin  # noqa: E402
+import output_zeros  # noqa: E402
 
 # nominal passives that the deck does not report
 DIVIDER_HALF = 24e3
@@ -28,7 +29,7 @@ WIRING = {"gate": 60e-15, "fb": 5e-15, "drive": 150e-15}
 
 DEVICE_VALUES = [
     "gmp_dip", "gdsp_dip", "cgs_dip", "cgsol_dip", "cgd_dip", "cgdol_dip", "cjdp_dip",
-    "gm18_dip", "gds18_dip", "cg18_dip", "cjd18_dip",
+    "gm_detector_dip", "gds_detector_dip", "c_sense_dip", "cjd_detector_dip",
     "gm19_dip", "gds19_dip", "cg19_dip", "cjd19_dip", "gdsoff_dip", "cjdoff_dip",
     "gm20_dip", "gds20_dip", "cg20_dip", "cjd20_dip",
     "gm24_dip", "gds24_dip", "cg24_dip", "cjd24_dip",
@@ -40,6 +41,7 @@ DEVICE_VALUES = [
     "gm_down_dip", "gds_down_dip", "cjd_down_dip",
 ]
 SUMMARY_VALUES = ["t_dip_ns", "cf_pf", "cc_pf", "cl_pf"]
+ZERO_VALUES = [name for name in output_zeros.INPUTS if name not in SUMMARY_VALUES]
 
 NODES = ["vout", "drive", "gate", "fb", "sp", "d18", "dinj", "sn"]
 
@@ -75,7 +77,7 @@ def read_figures(path, names):
 
 
 def read_values(folder):
-    values = read_figures(os.path.join(folder, "run.log"), DEVICE_VALUES + SUMMARY_VALUES)
+    values = read_figures(os.path.join(folder, "run.log"), DEVICE_VALUES + SUMMARY_VALUES + ZERO_VALUES)
     for name in SUMMARY_VALUES[1:]:
         values[name.replace("_pf", "")] = values[name] * 1e-12
     return values
@@ -99,11 +101,11 @@ def node_values(values):
                    + v["cjd20_dip"] + v["cjd23_dip"] + v["cg_limit_dip"] + v["cg_replica_dip"]
                    + WIRING["gate"]),
         "c_fb": WIRING["fb"],
-        "gm18": v["gm18_dip"],
-        "c_sp": v["cg18_dip"],
-        "g_d18": v["gm19_dip"] + v["gds19_dip"] + v["gds18_dip"] + v["gdsoff_dip"],
+        "gm_detector": v["gm_detector_dip"],
+        "c_sense": v["c_sense_dip"],
+        "g_d18": v["gm19_dip"] + v["gds19_dip"] + v["gds_detector_dip"] + v["gdsoff_dip"],
         "c_d18": (v["cg19_dip"] + v["cg20_dip"] + v["cg24_dip"]
-                  + v["cjd18_dip"] + v["cjd19_dip"] + v["cjdoff_dip"]),
+                  + v["cjd_detector_dip"] + v["cjd19_dip"] + v["cjdoff_dip"]),
         "gm20": v["gm20_dip"],
         "gds20": v["gds20_dip"],
         "gds23": v["gds23_dip"],
@@ -121,7 +123,7 @@ def node_values(values):
 def without_detector(elements):
     """The detector at rest: class B, so it carries no signal and its outputs are off."""
     quiet = dict(elements)
-    for name in ("gm18", "gm20", "gds20", "gm24", "gm26", "gds26", "gds23"):
+    for name in ("gm_detector", "gm20", "gds20", "gm24", "gm26", "gds26", "gds23"):
         quiet[name] = 0.0
     return quiet
 
@@ -171,8 +173,8 @@ def matrices(e):
 
     # dip detector and its mirrors
     admittance(g, "sp", None, 1 / DETECTOR_BIAS)
-    admittance(c, "sp", None, e["c_sp"])
-    source("d18", "sp", -e["gm18"])
+    admittance(c, "sp", None, e["c_sense"])
+    source("d18", "sp", -e["gm_detector"])
     admittance(g, "d18", None, e["g_d18"])
     admittance(c, "d18", None, e["c_d18"])
     source("gate", "d18", -e["gm20"])
@@ -262,22 +264,17 @@ def ring_ratio(zeta):
     return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
-def zeros(e):
-    """Gate-drain zeros of the pass device and the detector's 1/(r20 Cf), in Hz."""
-    if e["gds20"] <= 0 or e["cgd"] <= 0:
-        raise MeasurementError("r20 or Cgd is not positive")
-    return {
-        "gate_drain": e["gmp"] / (2 * math.pi * e["cgd"]),
-        "miller": e["gmp"] / (2 * math.pi * (e["cc"] + e["cgd"])),
-        "lhp": e["gds20"] / (2 * math.pi * e["cf"]),
-    }
-
-
 def analyse(values):
     elements = node_values(values)
-    figures = {f"{name}_zero_mhz": value / 1e6 for name, value in zeros(elements).items()}
-    coupling = elements["cf"] / (elements["cf"] + elements["c_sp"])
-    figures["detector_gm_ms"] = 1e3 * coupling * elements["gm18"] * elements["gm20"] / elements["g_d18"]
+    figures = {"g_d_ms": values["gd_ms"], "g_i_ms": values["gi_ms"]}
+
+    # zeros at the output, the full model opened at the same place
+    g, c = matrices(elements)
+    full = (g, c, NODES.index("vout"), NODES.index("drive"))
+    figures.update(output_zeros.compare(values, full))
+
+    if elements["gds20"] <= 0:
+        raise MeasurementError("r20 is not positive")
     gate_capacitance = elements["cgs"] + elements["cgd"] + elements["cc"] + elements["c_gate"]
     figures["gate_pole_mhz"] = elements["gds20"] / (2 * math.pi * gate_capacitance) / 1e6
 
@@ -328,12 +325,28 @@ def main(argv):
     stray = sorted(set(steps) - set(runs))
     if stray:
         raise MeasurementError(f"step runs without values: {', '.join(stray)}")
+    results = {}
     for name, folder in runs.items():
         figures = analyse(read_values(folder))
         if name in steps:
             figures.update(measured_rings(steps[name]))
         for key, value in figures.items():
             print(f"{name}.{key} = {value:.4g}")
+        results[name] = figures
+    print_zero_table(results)
+
+
+def print_zero_table(results):
+    """Derived and nodal zeros side by side."""
+    print()
+    print("zeros in MHz, negative in the left half plane")
+    print(f"{'run':<16}{'zero':<26}{'derived':>10}{'nodal':>10}{'ratio':>8}{'full':>10}")
+    for name, figures in results.items():
+        for zero, label in (("detector", "detector, loop at vout"), ("miller", "Miller, gate to vout")):
+            full = figures.get(f"{zero}_zero_full_mhz")
+            print(f"{name:<16}{label:<26}{figures[f'{zero}_zero_derived_mhz']:>10.4g}"
+                  f"{figures[f'{zero}_zero_nodal_mhz']:>10.4g}{figures[f'{zero}_zero_ratio']:>8.3f}"
+                  + (f"{full:>10.4g}" if full is not None else ""))
 
 
 if __name__ == "__main__":

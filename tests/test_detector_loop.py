@@ -26,7 +26,7 @@ CL = 200e-12
 
 def two_pole_elements():
     names = ["cl", "cc", "cf", "cr", "gmp", "gdsp", "cgs", "cgd", "c_drive", "g_gate", "c_gate", "c_fb",
-             "gm18", "c_sp", "g_d18", "c_d18", "gm20", "gds20", "gds23", "gm24", "g_dinj", "c_dinj", "gm26",
+             "gm_detector", "c_sense", "g_d18", "c_d18", "gm20", "gds20", "gds23", "gm24", "g_dinj", "c_dinj", "gm26",
              "gds26", "c_sn", "gm_fb", "gm_ref"]
     elements = {name: 0.0 for name in names}
     elements.update(cl=CL, gmp=GMP, gdsp=GDSP, cgd=CGD, c_drive=C_DRIVE, g_gate=G_GATE,
@@ -82,15 +82,6 @@ def test_a_larger_feedforward_capacitance_lowers_the_margin():
     assert wide < phase_margin(detector_loop.FREQUENCY, model_gain(two_pole_elements()))[0] - 5
 
 
-def test_zeros_by_hand():
-    elements = two_pole_elements()
-    elements.update(cc=9e-12, cf=2e-12, gds20=20e-6)
-    zeros = detector_loop.zeros(elements)
-    assert zeros["gate_drain"] == pytest.approx(10e-3 / (2 * math.pi * 1e-12), rel=1e-9)
-    assert zeros["miller"] == pytest.approx(10e-3 / (2 * math.pi * 10e-12), rel=1e-9)
-    assert zeros["lhp"] == pytest.approx(1 / (2 * math.pi * 50e3 * 2e-12), rel=1e-9)
-
-
 def test_damping_and_ring_ratio_of_known_margins():
     assert detector_loop.damping_from_margin(45) == pytest.approx(0.4204, abs=1e-3)
     assert detector_loop.ring_ratio(detector_loop.damping_from_margin(45)) == pytest.approx(0.233, abs=2e-3)
@@ -103,7 +94,7 @@ def test_damping_and_ring_ratio_of_known_margins():
 
 def test_closed_loop_poles_of_the_two_pole_loop():
     elements = two_pole_elements()
-    elements.update(c_gate=1e-12, c_fb=1e-15, c_sp=1e-15, c_d18=1e-15, c_dinj=1e-15, c_sn=1e-15)
+    elements.update(c_gate=1e-12, c_fb=1e-15, c_sense=1e-15, c_d18=1e-15, c_dinj=1e-15, c_sn=1e-15)
     g, c = detector_loop.matrices(elements)
     poles = detector_loop.closed_loop_poles(g, c)
     assert np.all(poles.real < 0)
@@ -120,8 +111,11 @@ def test_case_gives_the_detector_margin(tmp_path, capsys):
     folder = run_folder(tmp_path, open(CASE).read())
     detector_loop.main(["--run", "typical", folder])
     figures = {key: float(value) for key, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert figures["typical.lhp_zero_mhz"] == pytest.approx(2.067, rel=0.01)
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    # the full model's detector zero lies in the left half plane, beside the two-node model's
+    assert -40 < figures["typical.detector_zero_full_mhz"] < -30
+    assert figures["typical.detector_zero_full_mhz"] / figures["typical.detector_zero_nodal_mhz"] == (
+        pytest.approx(1, abs=0.15))
     assert 10 < figures["typical.pm_with_deg"] < 60
     assert figures["typical.pm_without_deg"] > figures["typical.pm_with_deg"]
     assert figures["typical.unity_with_mhz"] > figures["typical.unity_without_mhz"]
