@@ -24,8 +24,7 @@ iload vout 0 pwl(0 0.1m 2u 0.1m 2.5u 20m 8.5u 20m 9u 0.1m)
 .control
 set num_threads=1
 
-* instances by role; a redrawn detector changes these lines and the detector's own
-* lines after the transient, with their saves
+* instances by role
 set dev_detector = @n.xfda.xm18.nsg13_hv_pmos
 set dev_mirror = @n.xfda.xm19.nsg13_hv_nmos
 set dev_offset = @n.xfda.xmoffn.nsg13_hv_nmos
@@ -47,6 +46,12 @@ set dev_ea_down_gain = @n.xea.xdown_gain.nsg13_hv_pmos
 set dev_ea_down_diode = @n.xea.xdown_diode.nsg13_hv_nmos
 set dev_ea_down = @n.xea.xdown_out.nsg13_hv_nmos
 set dev_ea_up_limit = @n.xea.xup_limit.nsg13_hv_pmos
+set dev_rail_feed = @n.xfda.xrail_feed.nsg13_hv_pmos
+set dev_rail_sense = @n.xfda.xrail_sense.nsg13_hv_pmos
+set dev_rail_sense_diode = @n.xfda.xrail_sense_diode.nsg13_hv_nmos
+set dev_rail_shunt = @n.xfda.xrail_shunt.nsg13_hv_nmos
+set dev_baseline = @n.xfda.xmpd.nsg13_hv_pmos
+set dev_baseline_feed = @n.xfda.xmnd.nsg13_hv_nmos
 
 save v(vout) v(ibias)
 + {$dev_detector}[gm] {$dev_mirror}[gm]
@@ -85,14 +90,21 @@ save v(vout) v(ibias)
 + {$dev_ea_down}[cjd]
 + {$dev_ea_up_limit}[cgg] {$dev_ea_up_limit}[cgsol] {$dev_ea_up_limit}[cgdol]
 + {$dev_replica}[cgg] {$dev_replica}[cgsol] {$dev_replica}[cgdol]
++ {$dev_rail_feed}[gds] {$dev_rail_feed}[cjd]
++ {$dev_rail_sense}[gm] {$dev_rail_sense}[gds] {$dev_rail_sense}[cjd]
++ {$dev_rail_sense_diode}[gm] {$dev_rail_sense_diode}[gds] {$dev_rail_sense_diode}[cgg]
++ {$dev_rail_sense_diode}[cgsol] {$dev_rail_sense_diode}[cgdol] {$dev_rail_sense_diode}[cjd]
++ {$dev_rail_shunt}[gm] {$dev_rail_shunt}[gds] {$dev_rail_shunt}[cgg]
++ {$dev_rail_shunt}[cgsol] {$dev_rail_shunt}[cgdol] {$dev_rail_shunt}[cjd]
++ {$dev_baseline}[gm] {$dev_baseline}[gds] {$dev_baseline}[cgg]
++ {$dev_baseline}[cgsol] {$dev_baseline}[cgdol] {$dev_baseline}[cjd]
++ {$dev_baseline_feed}[gds] {$dev_baseline_feed}[cjd]
 tran 1n 3u
 meas tran vpre avg v(vout) from=1.5u to=2u
 meas tran ibias_pre find v(ibias) at=1.9u
 meas tran t_dip min_at v(vout) from=2u to=2.5u
 
-* the detector seen from its sense node: its transconductance and the capacitance there
-* besides cf (a common-gate detector with cf on its source adds its body transconductance
-* and takes its source-side capacitances)
+* the detector seen from sp: its transconductance and the capacitance there besides cf
 let gm_detector = {$dev_detector}[gm]
 let c_sense = {$dev_detector}[cgg] + {$dev_detector}[cgsol] + {$dev_detector}[cgdol]
 let gds_detector = {$dev_detector}[gds]
@@ -216,10 +228,59 @@ meas tran cjd_down_dip find cjd_down at=t_dip
 meas tran cg_limit_dip find cg_limit at=t_dip
 meas tran cg_replica_dip find cg_replica at=t_dip
 
-* cf, cc and the load from their geometry, 1.5 fF/um2 and 40 aF/um of edge
+* the dip detector's local rail and the baseline diode on it
+let gds_rail_feed = {$dev_rail_feed}[gds]
+let cjd_rail_feed = {$dev_rail_feed}[cjd]
+let gm_rail_sense = {$dev_rail_sense}[gm]
+let gds_rail_sense = {$dev_rail_sense}[gds]
+let cjd_rail_sense = {$dev_rail_sense}[cjd]
+let gm_shunt_diode = {$dev_rail_sense_diode}[gm]
+let gds_shunt_diode = {$dev_rail_sense_diode}[gds]
+let cg_shunt_diode = {$dev_rail_sense_diode}[cgg] + {$dev_rail_sense_diode}[cgsol] + {$dev_rail_sense_diode}[cgdol]
+let cjd_shunt_diode = {$dev_rail_sense_diode}[cjd]
+let gm_shunt = {$dev_rail_shunt}[gm]
+let gds_shunt = {$dev_rail_shunt}[gds]
+let cg_shunt = {$dev_rail_shunt}[cgg] + {$dev_rail_shunt}[cgsol] + {$dev_rail_shunt}[cgdol]
+let cjd_shunt = {$dev_rail_shunt}[cjd]
+let gm_baseline = {$dev_baseline}[gm]
+let gds_baseline = {$dev_baseline}[gds]
+let cg_baseline = {$dev_baseline}[cgg] + {$dev_baseline}[cgsol] + {$dev_baseline}[cgdol]
+let cjd_baseline = {$dev_baseline}[cjd]
+let gds_baseline_feed = {$dev_baseline_feed}[gds]
+let cjd_baseline_feed = {$dev_baseline_feed}[cjd]
+meas tran gds_rail_feed_dip find gds_rail_feed at=t_dip
+meas tran cjd_rail_feed_dip find cjd_rail_feed at=t_dip
+meas tran gm_rail_sense_dip find gm_rail_sense at=t_dip
+meas tran gds_rail_sense_dip find gds_rail_sense at=t_dip
+meas tran cjd_rail_sense_dip find cjd_rail_sense at=t_dip
+meas tran gm_shunt_diode_dip find gm_shunt_diode at=t_dip
+meas tran gds_shunt_diode_dip find gds_shunt_diode at=t_dip
+meas tran cg_shunt_diode_dip find cg_shunt_diode at=t_dip
+meas tran cjd_shunt_diode_dip find cjd_shunt_diode at=t_dip
+meas tran gm_shunt_dip find gm_shunt at=t_dip
+meas tran gds_shunt_dip find gds_shunt at=t_dip
+meas tran cg_shunt_dip find cg_shunt at=t_dip
+meas tran cjd_shunt_dip find cjd_shunt at=t_dip
+meas tran gm_baseline_dip find gm_baseline at=t_dip
+meas tran gds_baseline_dip find gds_baseline at=t_dip
+meas tran cg_baseline_dip find cg_baseline at=t_dip
+meas tran cjd_baseline_dip find cjd_baseline at=t_dip
+meas tran gds_baseline_feed_dip find gds_baseline_feed at=t_dip
+meas tran cjd_baseline_feed_dip find cjd_baseline_feed at=t_dip
+
+* the same path at rest, where the offset may hold the mirror off
+meas tran c_sense_rest find c_sense at=1.9u
+meas tran gds_detector_rest find gds_detector at=1.9u
+meas tran gm19_rest find gm19 at=1.9u
+meas tran gds19_rest find gds19 at=1.9u
+meas tran gdsoff_rest find gdsoff at=1.9u
+meas tran gm20_rest find gm20 at=1.9u
+
+* cf, cc, the load and the rail's capacitor from their geometry, 1.5 fF/um2 and 40 aF/um of edge
 let cf = 36.5*36.5*1.5e-15 + 4*36.5*40e-18
 let cc = 81.6*81.6*1.5e-15 + 4*81.6*40e-18
 let cl = 365.15*365.15*1.5e-15 + 4*365.15*40e-18
+let c_rail = 36.5*36.5*1.5e-15 + 4*36.5*40e-18
 if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let t_dip_ns = 1e9*(t_dip - 2u)
   let gm_detector_rest_us = 1e6*gm_detector_rest
@@ -236,10 +297,20 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let gate_drain_zero_mhz = 1e-6*gmp_dip/(2*pi*1e-12*cgd_pass_pf)
   let miller_zero_mhz = 1e-6*gmp_dip/(2*pi*(cc + 1e-12*cgd_pass_pf))
 
-  * output node's zeros: detector gm times each mirror's gm ratio times cf's coupling
+  * detector path with m18's source held, the sense node's high-pass well below the dip
   let coupling = cf/(cf + c_sense_dip)
-  let gd_ms = 1e3*gm_detector_dip*(gm20_dip/gm19_dip)*coupling
-  let gi_ms = 1e3*gm_detector_dip*(gm24_dip/gm19_dip)*(gm26_dip/gm25_dip)*coupling
+  let g_d18 = gm19_dip + gds19_dip + gds_detector_dip + gdsoff_dip
+  let gd_ms = 1e3*coupling*gm_detector_dip*gm20_dip/g_d18
+  let gi_ms = 1e3*coupling*gm_detector_dip*(gm24_dip/g_d18)*gm26_dip/(gm25_dip + gds25_dip + gds24_dip)
+
+  * the same before the step, where xmoffn holds the mirror off
+  let g_d18_rest = gm19_rest + gds19_rest + gds_detector_rest + gdsoff_rest
+  let gd_rest_us = 1e6*cf/(cf + c_sense_rest)*gm_detector_rest*gm20_rest/g_d18_rest
+
+  * the rail's low-frequency conductance, its shunt loop included
+  let g_rail_us = 1e6*(gds_rail_feed_dip + gds_shunt_dip + gm_rail_sense_dip*(1 + gm_shunt_dip/gm_shunt_diode_dip))
+  let c_rail_pf = 1e12*c_rail
+
   * every capacitance on the gate, with cc and the 60 fF wiring estimate of colza_pass
   let cg_pass = cgs_dip + cgsol_dip + cgd_dip + cgdol_dip
   let cg_drains = cjd20_dip + cjd23_dip + cjd_out_p_dip + cjd_out_n_dip + cjd_up_dip + cjd_down_dip
@@ -263,6 +334,9 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   echo "miller_zero_mhz = $&miller_zero_mhz"
   echo "gd_ms = $&gd_ms"
   echo "gi_ms = $&gi_ms"
+  echo "gd_rest_us = $&gd_rest_us"
+  echo "g_rail_us = $&g_rail_us"
+  echo "c_rail_pf = $&c_rail_pf"
   echo "cg_pf = $&cg_pf"
   echo "g_gate_us = $&g_gate_us"
   echo "g_out_us = $&g_out_us"

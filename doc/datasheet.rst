@@ -583,12 +583,16 @@ detector is class B, so at rest this loop is open and the loop bench
 cannot see it. Its small-signal behaviour is therefore taken at the bottom
 of the dip after the 0.1 to 20 mA edge, where the detector conducts most.
 
-The analysis follows section 2.2 of "Full on-chip low dropout voltage
+The analysis starts from section 2.2 of "Full on-chip low dropout voltage
 regulator with an enhanced transient response for low power systems",
-which places a left-half-plane zero at 1/(r20 Cf) against the
-right-half-plane zero gmp/Cgd of the pass device. The same quantities are
-given here with this design's own device values, together with a nodal
-model of the output node that gives the loop gain, its margin and the
+which sets a left-half-plane zero at 1/(r20 Cf) against the
+right-half-plane zero of the pass device. That zero belongs to the
+paper's circuit, in which Cf and r20 share a node. Here Cf drives the gate
+of M18 and r20 loads the pass gate, so this design has no such zero. Its
+left-half-plane zero comes from the detector's transconductance G_d
+beside the Miller path through Cc, near G_d/Cc. Both zeros are derived
+below from this design's device values and checked against a nodal model
+of the output node, which also gives the loop gain, its margin and the
 damping.
 
 Device values
@@ -662,61 +666,128 @@ the pass gate:
 
    G_d(s) = \frac{C_f}{C_f + C_{sp}} \, \frac{g_{m18} \, g_{m20}}{g_{d18} + s C_{d18}}
 
-where g_d18 is gm19 plus the conductances on d18. Its pole lies near
-240 MHz, and G_d is 2.2 to 2.5 mS. With the gate capacitance
-C_g = Cgs + Cgd + Cc plus the wiring and the drains on the gate (12.5 pF),
-the loop gain at the output node above the gate pole 1/(2 pi r20 C_g)
-(0.29 to 0.37 MHz) is approximately
+where g_d18 is gm19 plus the conductances on d18. Its pole lies at 170 to
+260 MHz. The injection is a second transconductance G_i from vout into
+vout through the M24/M25/M26 mirrors. M18's source is taken as held here.
+With the gate capacitance C_g = Cgs + Cgd + Cc plus the wiring and the
+drains on the gate, the gate conductance g_gate and Cgd left out, the
+loop gain at the output node above the gate pole 1/(2 pi r20 C_g) is
 
 .. math::
 
    T(s) \approx \frac{G_d \, g_{mp}}{s^2 C_g C_L}
          + \frac{g_{mp} C_c}{s C_g C_L}
          + \frac{G_i}{s C_L}
+         = \frac{g_{mp} G_d + s \, (g_{mp} C_c + G_i C_g)}{s^2 C_g C_L}
 
 The first term is the detector's path through the gate, the second the
-local Miller loop and the third the injection (G_i is about 18 gm18 times
-the coupling of Cf). The first term sets the crossing,
-sqrt(G_d gmp / (C_g C_L)) / 2 pi, or about 21 MHz at typical. Being a
-double integrator, it would leave no margin on its own, and the Miller and
-injection terms supply what margin there is.
+local Miller loop and the third the injection. The first term alone is a
+double integrator and would leave no margin. The numerator places the
+detector zero
 
-The zeros in question are
+.. math::
 
-.. list-table:: Zeros (schematic values)
+   z_d = -\frac{g_{mp} G_d + G_i \, g_{gate}}{g_{mp} C_c + G_i C_g}
+       \approx -\frac{G_d}{C_c}
+
+in the left half plane, where the detector's path hands over to the
+Miller and injection paths. The injection lowers it by 13 to 19 % from
+G_d/Cc. With the output node closed, Cc and Cgd feed the gate forward
+into vout and place the right-half-plane zero gmp/(Cc + Cgd). Cgd alone
+places gmp/Cgd.
+
+Before the step, the 3 uA offset of xmoffn holds M19 off (gm19 below
+1 nS). G_d from the same formula is then at most 0.01 uS at every corner
+and temperature, against 1.8 to 2.2 mS at the bottom of the dip, so the
+detector zero exists only during a dip.
+
+M18's source sits on the detector's local rail, which is held from vss by
+a shunt loop and a 2 pF capacitor. At low frequency the rail's
+conductance (shunt loop included) is 79 to 203 uS, of the order of gm18,
+and the capacitor takes over from 6 to 15 MHz on. The nodal model
+therefore carries the rail, the shunt's gate node and the baseline diode. With the
+rail, the detector zero moves up to 35 to 40 MHz, and a complex pair of
+zeros appears at 6 to 13 MHz, followed by the rail's own complex pole
+pair at 14 to 21 MHz.
+
+The zeros below come from the schematic. The device values were taken by
+``make fda-values`` (benches/fda_values.sp at every corner at -40, 27 and
+85 C), and scripts/detector_loop.py solved the zeros from them and
+printed them as its zero table. Zeros are given as s/2 pi, negative in
+the left half plane. "Derived" is the formula above. "Two-node" is the
+nodal model of the gate and the output with the same lumped values, which
+adds Cgd and the output conductance. "Held" is the full nodal model with
+M18's source held, and "with the rail" the full model as drawn. The
+script stops if the derived zeros differ from the two-node model's by
+more than 2 % or from the held model's by more than 20 %, or lie in the
+other half plane. The held model differs from the derivation by the
+poles of d18 and of the injection mirror, both near 200 MHz, which raise
+the detector zero by 8 to 14 %. Without their capacitances the held
+model's zero lies within 1 % of the derived one.
+
+.. list-table:: Zeros at the output node (schematic, ``make fda-values`` and scripts/detector_loop.py)
    :header-rows: 1
 
-   * - Zero
+   * - Quantity
      - typical, 27 C
      - slow_cold, -40 C
      - fast_hot, 85 C
-   * - gmp/(2 pi Cgd), right half plane
-     - 10.4 GHz
-     - 11.6 GHz
-     - 8.9 GHz
-   * - gmp/(2 pi (Cc + Cgd)), right half plane
-     - 272 MHz
-     - 296 MHz
-     - 240 MHz
-   * - 1/(2 pi r20 Cf)
-     - 2.07 MHz
-     - 2.29 MHz
-     - 1.82 MHz
+   * - G_d / G_i (mS)
+     - 2.06 / 2.83
+     - 1.84 / 2.87
+     - 2.06 / 2.71
+   * - G_d/(2 pi Cc) (MHz)
+     - 32.7
+     - 29.3
+     - 32.8
+   * - detector zero z_d/2 pi, derived (MHz)
+     - -27.5
+     - -25.1
+     - -27.6
+   * - detector zero, two-node model (MHz)
+     - -27.5
+     - -25.1
+     - -27.6
+   * - detector zero, M18's source held (MHz)
+     - -30.7
+     - -27.2
+     - -31.3
+   * - detector zero, with the rail (MHz)
+     - -38.5
+     - -36.6
+     - -38.2
+   * - complex zero pair with the rail, magnitude (MHz) and damping
+     - 10.0, 0.74
+     - 6.4, 0.88
+     - 12.8, 0.67
+   * - rail's pole pair, magnitude (MHz) and damping
+     - 17.1, 0.77
+     - 13.9, 0.86
+     - 19.4, 0.70
+   * - gmp/(2 pi (Cc + Cgd)), right half plane, derived and every model (MHz)
+     - 287
+     - 328
+     - 271
+   * - gmp/(2 pi Cgd), right half plane (GHz)
+     - 11.0
+     - 12.8
+     - 10.0
 
-The zero of Cgd alone lies far above every pole of interest. The zero of
-Cc and Cgd together lies about ten times above the detector loop's
-crossing and costs it a few degrees. In this circuit Cf drives the gate
-of M18 and r20 loads the pass gate, so the two share no node. The nodal
-model therefore has no zero at 1/(r20 Cf). r20 instead forms the gate
-pole with C_g, and the phase lead of the detector's path comes from the
-Cf high-pass at sp and from the injection into vout.
+Over all nine runs the derived detector zero lies at -24.8 to -29.0 MHz,
+the held model's at -27.2 to -32.3 MHz and the right-half-plane zero of
+Cc and Cgd at 270 to 328 MHz. The zero of Cgd alone lies far above every
+pole of interest. The zero of Cc and Cgd together lies about ten times
+above the detector loop's crossing and costs it a few degrees. The
+detector zero lies near the crossing and supplies the phase lead of the
+detector's path. r20 forms the gate pole with C_g and places no zero.
 
 Loop gain and margin
 ~~~~~~~~~~~~~~~~~~~~
 
 scripts/detector_loop.py builds the nodal model of vout, the drain side of
-the pass device, the gate, fb, sp, d18, the injection mirror node and the
-overshoot detector's gate from these values. It opens the model at vout
+the pass device, the gate, fb, sp, d18, the injection mirror node, the
+overshoot detector's gate, the dip detector's rail, the shunt's gate and
+the baseline diode's node from these values. It opens the model at vout
 with the same two-run probe as the loop bench (pass drain and injection
 on one side, the divider, Cc, Cf, Cr and the load on the other) and uses
 the loop bench's own combination and margin code. "Without the detector"

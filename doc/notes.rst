@@ -187,7 +187,6 @@ part plus its overlap.
      - r20 (kOhm)
      - gm of pass (mS)
      - Cgd / Cgs of pass (pF)
-     - 1/(2 pi r20 Cf) (MHz)
      - gm/(2 pi Cgd) (GHz)
      - gm/(2 pi (Cc + Cgd)) (MHz)
    * - typical, -40 C
@@ -197,7 +196,6 @@ part plus its overlap.
      - 36.7
      - 18.4
      - 0.268 / 1.86
-     - 2.16
      - 10.9
      - 285
    * - typical, 85 C
@@ -207,7 +205,6 @@ part plus its overlap.
      - 41.3
      - 16.4
      - 0.268 / 1.74
-     - 1.92
      - 9.7
      - 254
    * - slow_cold, 85 C
@@ -217,7 +214,6 @@ part plus its overlap.
      - 37.2
      - 16.9
      - 0.263 / 1.73
-     - 2.13
      - 10.3
      - 262
    * - fast_hot, -40 C
@@ -227,13 +223,15 @@ part plus its overlap.
      - 37.8
      - 17.6
      - 0.278 / 1.90
-     - 2.10
      - 10.1
      - 273
 
-At rest gm18 is 40 to 61 uS. With Cf of 2.0 pF the left-half-plane zero
-1/(r20 Cf) falls near 2 MHz at every corner, below the 10 MHz or so at which the
-dip loop rings after the applied edge at fast_hot. The gate-drain zero of
+At rest gm18 is 40 to 61 uS. The detector zero of the output node lies
+near G_d/Cc, not at 1/(r20 Cf), because Cf and r20 share no node in this
+circuit. With the local rail of M18, on the schematic (``make fda-values``
+and scripts/detector_loop.py), the derived zero lies at -24.8 to -29.0 MHz,
+G_d is 1.8 to 2.2 mS at the bottom of the dip and below 0.01 uS at rest,
+where xmoffn holds the mirror off. The gate-drain zero of
 the pass device alone lies near 10 GHz, so the right-half-plane zero that
 matters is the one of Cc and Cgd together, at 240 to 300 MHz. These values
 come from the schematic, not from the extracted layout.

@@ -39,11 +39,19 @@ DEVICE_VALUES = [
     "gm_fb_dip", "gm_ref_dip", "gds_out_p_dip", "cjd_out_p_dip", "gds_out_n_dip", "cjd_out_n_dip",
     "gds_up_dip", "cjd_up_dip", "cg_limit_dip",
     "gm_down_dip", "gds_down_dip", "cjd_down_dip",
+    "gds_rail_feed_dip", "cjd_rail_feed_dip", "gm_rail_sense_dip", "gds_rail_sense_dip", "cjd_rail_sense_dip",
+    "gm_shunt_diode_dip", "gds_shunt_diode_dip", "cg_shunt_diode_dip", "cjd_shunt_diode_dip",
+    "gm_shunt_dip", "gds_shunt_dip", "cg_shunt_dip", "cjd_shunt_dip",
+    "gm_baseline_dip", "gds_baseline_dip", "cg_baseline_dip", "cjd_baseline_dip",
+    "gds_baseline_feed_dip", "cjd_baseline_feed_dip",
 ]
-SUMMARY_VALUES = ["t_dip_ns", "cf_pf", "cc_pf", "cl_pf"]
-ZERO_VALUES = [name for name in output_zeros.INPUTS if name not in SUMMARY_VALUES]
+SUMMARY_VALUES = ["t_dip_ns", "cf_pf", "cc_pf", "cl_pf", "c_rail_pf"]
+ZERO_VALUES = [name for name in output_zeros.INPUTS if name not in SUMMARY_VALUES] + ["gd_rest_us", "g_rail_us"]
 
-NODES = ["vout", "drive", "gate", "fb", "sp", "d18", "dinj", "sn"]
+NODES = ["vout", "drive", "gate", "fb", "sp", "d18", "dinj", "sn", "rail", "shunt_gate", "bd"]
+
+# ties the detector's rail to ground for the model that the derivation assumes
+HELD_RAIL = 1e3
 
 FREQUENCY = np.logspace(3, 10, 2801)
 
@@ -103,7 +111,8 @@ def node_values(values):
         "c_fb": WIRING["fb"],
         "gm_detector": v["gm_detector_dip"],
         "c_sense": v["c_sense_dip"],
-        "g_d18": v["gm19_dip"] + v["gds19_dip"] + v["gds_detector_dip"] + v["gdsoff_dip"],
+        "gds_detector": v["gds_detector_dip"],
+        "g_d18": v["gm19_dip"] + v["gds19_dip"] + v["gdsoff_dip"],
         "c_d18": (v["cg19_dip"] + v["cg20_dip"] + v["cg24_dip"]
                   + v["cjd_detector_dip"] + v["cjd19_dip"] + v["cjdoff_dip"]),
         "gm20": v["gm20_dip"],
@@ -117,6 +126,18 @@ def node_values(values):
         "c_sn": v["cg21_dip"],
         "gm_fb": v["gm_fb_dip"],
         "gm_ref": v["gm_ref_dip"],
+        "g_rail": v["gds_rail_feed_dip"] + v["gds_shunt_dip"],
+        "c_rail": v["c_rail"] + v["cjd_rail_feed_dip"] + v["cjd_shunt_dip"],
+        "gm_rail_sense": v["gm_rail_sense_dip"],
+        "gds_rail_sense": v["gds_rail_sense_dip"],
+        "g_shunt_gate": v["gm_shunt_diode_dip"] + v["gds_shunt_diode_dip"],
+        "c_shunt_gate": (v["cg_shunt_diode_dip"] + v["cg_shunt_dip"] + v["cjd_shunt_diode_dip"]
+                         + v["cjd_rail_sense_dip"]),
+        "gm_shunt": v["gm_shunt_dip"],
+        "g_baseline": v["gm_baseline_dip"] + v["gds_baseline_dip"],
+        "g_bd": v["gds_baseline_feed_dip"],
+        "c_bd": v["cg_baseline_dip"] + v["cjd_baseline_dip"] + v["cjd_baseline_feed_dip"],
+        "g_held": 0.0,
     }
 
 
@@ -126,6 +147,13 @@ def without_detector(elements):
     for name in ("gm_detector", "gm20", "gds20", "gm24", "gm26", "gds26", "gds23"):
         quiet[name] = 0.0
     return quiet
+
+
+def held_rail(elements):
+    """The detector's source held at AC ground, as the derivation of the zeros takes it."""
+    held = dict(elements)
+    held["g_held"] = HELD_RAIL
+    return held
 
 
 def matrices(e):
@@ -171,10 +199,14 @@ def matrices(e):
     source("gate", "fb", 2 * pair)
     admittance(g, "gate", None, e["g_gate"] + e["gds20"] + e["gds23"])
 
-    # dip detector and its mirrors
-    admittance(g, "sp", None, 1 / DETECTOR_BIAS)
+    # dip detector on its rail, and its mirrors
+    admittance(g, "sp", "bd", 1 / DETECTOR_BIAS)
     admittance(c, "sp", None, e["c_sense"])
     source("d18", "sp", -e["gm_detector"])
+    source("d18", "rail", e["gm_detector"])
+    source("rail", "sp", e["gm_detector"])
+    source("rail", "rail", -e["gm_detector"])
+    admittance(g, "d18", "rail", e["gds_detector"])
     admittance(g, "d18", None, e["g_d18"])
     admittance(c, "d18", None, e["c_d18"])
     source("gate", "d18", -e["gm20"])
@@ -182,6 +214,19 @@ def matrices(e):
     admittance(g, "dinj", None, e["g_dinj"])
     admittance(c, "dinj", None, e["c_dinj"])
     source("drive", "dinj", -e["gm26"])
+
+    # the rail's shunt loop and the baseline diode on it
+    admittance(g, "rail", None, e["g_rail"] + e["g_held"])
+    admittance(c, "rail", None, e["c_rail"])
+    admittance(g, "rail", None, e["gm_rail_sense"])
+    source("shunt_gate", "rail", e["gm_rail_sense"])
+    admittance(g, "rail", "shunt_gate", e["gds_rail_sense"])
+    admittance(g, "shunt_gate", None, e["g_shunt_gate"])
+    admittance(c, "shunt_gate", None, e["c_shunt_gate"])
+    source("rail", "shunt_gate", -e["gm_shunt"])
+    admittance(g, "rail", "bd", e["g_baseline"])
+    admittance(g, "bd", None, e["g_bd"])
+    admittance(c, "bd", None, e["c_bd"])
 
     # overshoot detector's gate, off during the dip
     admittance(g, "sn", None, 1 / DETECTOR_BIAS)
@@ -264,14 +309,43 @@ def ring_ratio(zeta):
     return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
+def rail_figures(g, c, places, derived):
+    """Zeros and poles at the output with the rail as drawn, in MHz.
+
+    The held model's detector zero becomes a real zero near it and, with the rail's
+    capacitor and shunt loop, a complex pair of zeros below it that the rail's own
+    pole pair follows.
+    """
+    gate, sense, drive = places
+    zeros = output_zeros.loop_zeros(g, c, sense, drive) / (2 * math.pi * 1e6)
+    keep = [k for k in range(g.shape[0]) if k != sense]
+    poles = output_zeros.pencil_zeros(g[np.ix_(keep, keep)], c[np.ix_(keep, keep)]) / (2 * math.pi * 1e6)
+    real = output_zeros.nearest_real(zeros, derived["detector_zero_derived_mhz"], side=-1)
+    miller = output_zeros.nearest_real(output_zeros.gate_zeros(g, c, gate, sense, drive) / (2 * math.pi * 1e6),
+                                       derived["miller_zero_derived_mhz"], side=1)
+    if real is None or miller is None:
+        raise MeasurementError("the model with the rail lacks the detector or the Miller zero")
+    figures = {"rail_detector_zero_mhz": real, "rail_miller_zero_mhz": miller}
+    for kind, roots in (("zero", zeros), ("pole", poles)):
+        pairs = sorted((z for z in roots if z.imag > 1e-6 * abs(z) and z.real < 0 and abs(z) > 1), key=abs)
+        if pairs:
+            figures[f"rail_{kind}_pair_mhz"] = abs(pairs[0])
+            figures[f"rail_{kind}_pair_damping"] = -pairs[0].real / abs(pairs[0])
+    return figures
+
+
 def analyse(values):
     elements = node_values(values)
     figures = {"g_d_ms": values["gd_ms"], "g_i_ms": values["gi_ms"]}
 
-    # zeros at the output, the full model opened at the same place
+    # zeros at the output: the derivation against the model with m18's source held, then the rail
+    g, c = matrices(held_rail(elements))
+    places = [NODES.index(name) for name in ("gate", "vout", "drive")]
+    figures.update(output_zeros.compare(values, (g, c, *places)))
     g, c = matrices(elements)
-    full = (g, c, NODES.index("vout"), NODES.index("drive"))
-    figures.update(output_zeros.compare(values, full))
+    figures.update(rail_figures(g, c, places, figures))
+    figures["g_rail_us"] = values["g_rail_us"]
+    figures["g_d_rest_us"] = values["gd_rest_us"]
 
     if elements["gds20"] <= 0:
         raise MeasurementError("r20 is not positive")
@@ -339,14 +413,17 @@ def main(argv):
 def print_zero_table(results):
     """Derived and nodal zeros side by side."""
     print()
-    print("zeros in MHz, negative in the left half plane")
-    print(f"{'run':<16}{'zero':<26}{'derived':>10}{'nodal':>10}{'ratio':>8}{'full':>10}")
+    print("zeros in MHz, negative in the left half plane; m18's source held, then on its rail")
+    print(f"{'run':<16}{'zero':<12}{'derived':>10}{'two-node':>10}{'held':>10}{'ratio':>8}{'rail':>10}"
+          f"{'rail pair':>11}{'damping':>9}")
     for name, figures in results.items():
-        for zero, label in (("detector", "detector, loop at vout"), ("miller", "Miller, gate to vout")):
-            full = figures.get(f"{zero}_zero_full_mhz")
-            print(f"{name:<16}{label:<26}{figures[f'{zero}_zero_derived_mhz']:>10.4g}"
-                  f"{figures[f'{zero}_zero_nodal_mhz']:>10.4g}{figures[f'{zero}_zero_ratio']:>8.3f}"
-                  + (f"{full:>10.4g}" if full is not None else ""))
+        for zero in ("detector", "miller"):
+            row = (f"{name:<16}{zero:<12}{figures[f'{zero}_zero_derived_mhz']:>10.4g}"
+                   f"{figures[f'{zero}_zero_nodal_mhz']:>10.4g}{figures[f'{zero}_zero_full_mhz']:>10.4g}"
+                   f"{figures[f'{zero}_zero_full_ratio']:>8.3f}{figures[f'rail_{zero}_zero_mhz']:>10.4g}")
+            if zero == "detector" and "rail_zero_pair_mhz" in figures:
+                row += f"{-figures['rail_zero_pair_mhz']:>11.4g}{figures['rail_zero_pair_damping']:>9.2f}"
+            print(row)
 
 
 if __name__ == "__main__":

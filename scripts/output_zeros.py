@@ -1,8 +1,6 @@
-import functools
 import math
 
 import numpy as np
-from numpy.polynomial import polynomial
 
 from loopgain import MeasurementError
 
@@ -22,11 +20,18 @@ INPUTS = {
 # the divider from vout, 2 x 24 kOhm, is a resistor and not a device value of the deck
 DIVIDER = 48e3
 
-# polynomials are taken in p = s/SCALE, which keeps their coefficients near one
+# pencils are solved in p = s/SCALE, which keeps their entries near the conductances
 SCALE = 2 * math.pi * 1e8
 
-# derived and nodal zeros must agree in sign and within this share
-AGREEMENT = 0.1
+# a zero beyond this many SCALE is taken as one at infinity
+INFINITE = 1e5
+
+# derived zeros against the two-node model, which differs from the derivation by Cgd alone
+AGREEMENT = 0.02
+
+# against a fuller model, whose d18 and injection mirror poles (near 200 MHz) the
+# derivation leaves out; they raise the detector zero by about 10 %
+FULL_AGREEMENT = 0.2
 
 NODES = ["gate", "vout", "drive"]
 
@@ -47,9 +52,14 @@ def elements(values):
 
 
 def derived_zeros(e):
-    """Zeros of the derivation in rad/s, negative in the left half plane."""
+    """Zeros of the derivation in rad/s, negative in the left half plane.
+
+    The detector zero is the root of gmp G_d + G_i g_gate + s (gmp Cc + G_i C_g), the loop
+    opened at the output with Cgd left out. The Miller zero belongs to the gate-to-output
+    transfer with the output closed.
+    """
     return {
-        "detector": -e["g_d"] * e["gmp"] / (e["gmp"] * e["cc"] + e["g_i"] * e["c_g"]),
+        "detector": -(e["gmp"] * e["g_d"] + e["g_i"] * e["g_gate"]) / (e["gmp"] * e["cc"] + e["g_i"] * e["c_g"]),
         "detector_approx": -e["g_d"] / e["cc"],
         "miller": e["gmp"] / (e["cc"] + e["cgd"]),
     }
@@ -93,43 +103,29 @@ def two_node(e):
     return g, c
 
 
-def polynomial_determinant(a, b):
-    """det(a + p b) as coefficients in rising powers of p."""
-    size = a.shape[0]
+def pencil_zeros(a, b):
+    """Roots s of det(a + s b) = 0 in rad/s, for b singular or not; b is in farads."""
+    b = SCALE * b
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasurementError("the nodal model holds a value that is not finite")
 
-    @functools.lru_cache(maxsize=None)
-    def minor(row, columns):
-        if row == size:
-            return np.array([1.0])
-        total = np.zeros(size - row + 1)
-        for k, column in enumerate(columns):
-            entry = np.array([a[row, column], b[row, column]])
-            if not entry.any():
-                continue
-            product = polynomial.polymul(entry, minor(row + 1, columns[:k] + columns[k + 1:]))
-            total[:product.size] += (-1) ** k * product
-        return total
-
-    return minor(0, tuple(range(size)))
-
-
-def polynomial_zeros(coefficients):
-    """Roots in rad/s of a polynomial in p; vanishing top coefficients are rounding."""
-    coefficients = np.array(coefficients, float)
-    largest = np.max(np.abs(coefficients))
-    if largest == 0:
-        raise MeasurementError("the transfer is zero at every frequency")
-    keep = np.nonzero(np.abs(coefficients) > 1e-12 * largest)[0]
-    coefficients = coefficients[:keep[-1] + 1]
-    return SCALE * np.roots(coefficients[::-1])
+    # shift off the real axis, where the pencil is regular, and invert there
+    shift = 0.37 + 0.71j
+    try:
+        inverse = np.linalg.solve(a + shift * b, b)
+    except np.linalg.LinAlgError:
+        raise MeasurementError("the nodal model is singular")
+    eigenvalues = np.linalg.eigvals(inverse)
+    finite = eigenvalues[np.abs(eigenvalues) > 1 / INFINITE]
+    return SCALE * (shift - 1 / finite)
 
 
 def numerator_zeros(g, c, right_g, right_c, column):
     """Zeros of the voltage at one node, by Cramer's rule: that column holds the excitation."""
-    a, b = g.copy(), SCALE * c
+    a, b = g.astype(complex), c.astype(complex)
     a[:, column] = right_g
-    b[:, column] = SCALE * right_c
-    return polynomial_zeros(polynomial_determinant(a, b))
+    b[:, column] = right_c
+    return pencil_zeros(a, b)
 
 
 def loop_zeros(g, c, sense, drive):
@@ -150,58 +146,74 @@ def gate_zeros(g, c, gate, sense, drive):
     return numerator_zeros(g_closed, c_closed, unit, np.zeros(len(keep)), keep.index(sense))
 
 
-def nearest_real(zeros, target, side=None):
-    """The real zero nearest the target on a log scale, from one half plane if side is given."""
-    real = [z.real for z in zeros if abs(z.imag) <= 1e-6 * abs(z)]
+def real_zeros(zeros, side=None):
+    real = [z.real for z in zeros if abs(z.imag) <= 1e-6 * abs(z) + 1e-9 * SCALE]
     if side is not None:
         real = [z for z in real if z * side > 0]
+    return sorted(real, key=abs)
+
+
+def nearest_real(zeros, target, side=None):
+    """The real zero nearest the target on a log scale, from one half plane if side is given."""
+    real = real_zeros(zeros, side)
     if not real:
         return None
     return min(real, key=lambda z: abs(math.log(abs(z) / abs(target))))
 
 
-def checked_ratio(name, derived, nodal):
+def checked_ratio(name, derived, nodal, agreement=AGREEMENT):
     if nodal is None:
         raise MeasurementError(f"the nodal model has no {name} zero")
     ratio = derived / nodal
     if ratio <= 0:
         raise MeasurementError(f"the {name} zero lies in opposite half planes (derived {derived:.4g}, "
                                f"nodal {nodal:.4g} rad/s)")
-    if abs(ratio - 1) > AGREEMENT:
+    if abs(ratio - 1) > agreement:
         raise MeasurementError(f"the derived {name} zero is {ratio:.3f} of the nodal one")
     return ratio
 
 
-def compare(values, full=None):
-    """Derived zeros against the two-node model, and the detector zero of a fuller model.
+def model_zeros(g, c, gate, sense, drive, derived):
+    """Detector and Miller zeros of one nodal model, nearest the derived ones."""
+    loop = loop_zeros(g, c, sense, drive)
+    return {
+        "detector": nearest_real(loop, derived["detector"], side=-1),
+        "miller": nearest_real(gate_zeros(g, c, gate, sense, drive), derived["miller"], side=1),
+        "loop": loop,
+    }
 
-    full is (g, c, sense, drive) of a larger nodal model with the same break at the output.
-    Figures are in MHz, negative in the left half plane.
+
+def compare(values, full=None):
+    """Derived zeros against the two-node model and, if given, a fuller nodal model.
+
+    full is (g, c, gate, sense, drive) of a larger model with the same break at the output
+    and the same held detector source that the derivation assumes. Figures are in MHz,
+    negative in the left half plane.
     """
     e = elements(values)
     derived = derived_zeros(e)
     g, c = two_node(e)
-    gate, sense, drive = (NODES.index(name) for name in ("gate", "vout", "drive"))
-    loop = loop_zeros(g, c, sense, drive)
-    detector = nearest_real(loop, derived["detector"], side=-1)
-    miller = nearest_real(gate_zeros(g, c, gate, sense, drive), derived["miller"])
+    nodal = model_zeros(g, c, *(NODES.index(name) for name in ("gate", "vout", "drive")), derived)
     figures = {
         "detector_zero_derived": derived["detector"],
-        "detector_zero_nodal": detector,
-        "detector_zero_ratio": checked_ratio("detector", derived["detector"], detector),
         "detector_zero_approx": derived["detector_approx"],
+        "detector_zero_nodal": nodal["detector"],
+        "detector_zero_ratio": checked_ratio("detector", derived["detector"], nodal["detector"]),
         "miller_zero_derived": derived["miller"],
-        "miller_zero_nodal": miller,
-        "miller_zero_ratio": checked_ratio("Miller", derived["miller"], miller),
+        "miller_zero_nodal": nodal["miller"],
+        "miller_zero_ratio": checked_ratio("Miller", derived["miller"], nodal["miller"]),
     }
-    loop_rhp = [z.real for z in loop if z.real > 0 and abs(z.imag) <= 1e-6 * abs(z)]
+    loop_rhp = real_zeros(nodal["loop"], side=1)
     if loop_rhp:
-        figures["loop_rhp_zero"] = min(loop_rhp)
+        figures["loop_rhp_zero"] = loop_rhp[0]
     if full is not None:
-        full_zero = nearest_real(loop_zeros(*full), derived["detector"], side=-1)
-        if full_zero is None:
-            raise MeasurementError("the full model has no left-half-plane zero at the output")
-        figures["detector_zero_full"] = full_zero
+        model = model_zeros(*full, derived)
+        figures["detector_zero_full"] = model["detector"]
+        figures["detector_zero_full_ratio"] = checked_ratio("detector", derived["detector"], model["detector"],
+                                                            FULL_AGREEMENT)
+        figures["miller_zero_full"] = model["miller"]
+        figures["miller_zero_full_ratio"] = checked_ratio("Miller", derived["miller"], model["miller"],
+                                                          FULL_AGREEMENT)
     return {(name if name.endswith("ratio") else f"{name}_mhz"):
             (value if name.endswith("ratio") else value / (2 * math.pi * 1e6))
             for name, value in figures.items()}

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import detector_loop  # noqa: E402
+import output_zeros  # noqa: E402
 from loopgain import MeasurementError, loop_gain, phase_margin  # noqa: E402
 
 CASE = os.path.join(ROOT, "tests", "cases", "fda_values_typical.log")
@@ -27,10 +29,11 @@ CL = 200e-12
 def two_pole_elements():
     names = ["cl", "cc", "cf", "cr", "gmp", "gdsp", "cgs", "cgd", "c_drive", "g_gate", "c_gate", "c_fb",
              "gm_detector", "c_sense", "g_d18", "c_d18", "gm20", "gds20", "gds23", "gm24", "g_dinj", "c_dinj", "gm26",
-             "gds26", "c_sn", "gm_fb", "gm_ref"]
+             "gds26", "c_sn", "gm_fb", "gm_ref", "gds_detector", "g_rail", "c_rail", "gm_rail_sense",
+             "gds_rail_sense", "g_shunt_gate", "c_shunt_gate", "gm_shunt", "g_baseline", "g_bd", "c_bd", "g_held"]
     elements = {name: 0.0 for name in names}
     elements.update(cl=CL, gmp=GMP, gdsp=GDSP, cgd=CGD, c_drive=C_DRIVE, g_gate=G_GATE,
-                    gm_fb=GM, gm_ref=GM, g_d18=1.0, g_dinj=1.0)
+                    gm_fb=GM, gm_ref=GM, g_d18=1.0, g_dinj=1.0, g_rail=1.0, g_shunt_gate=1.0, g_bd=1.0)
     return elements
 
 
@@ -94,10 +97,36 @@ def test_damping_and_ring_ratio_of_known_margins():
 
 def test_closed_loop_poles_of_the_two_pole_loop():
     elements = two_pole_elements()
-    elements.update(c_gate=1e-12, c_fb=1e-15, c_sense=1e-15, c_d18=1e-15, c_dinj=1e-15, c_sn=1e-15)
+    elements.update(c_gate=1e-12, c_fb=1e-15, c_sense=1e-15, c_d18=1e-15, c_dinj=1e-15, c_sn=1e-15,
+                    c_rail=1e-15, c_shunt_gate=1e-15, c_bd=1e-15)
     g, c = detector_loop.matrices(elements)
     poles = detector_loop.closed_loop_poles(g, c)
     assert np.all(poles.real < 0)
+
+
+def detector_elements(g_rail):
+    """Detector path alone: G_d of 2 mS with m18's source held, Cc the only other path to the gate."""
+    elements = two_pole_elements()
+    elements.update(gm_ref=0.0, g_gate=1e-6, cgd=0.0, cc=10e-12, cf=2e-12,
+                    gm_detector=200e-6, g_d18=200e-6, gm20=2e-3, g_rail=g_rail)
+    return elements
+
+
+def detector_zero(elements):
+    g, c = detector_loop.matrices(elements)
+    zeros = output_zeros.loop_zeros(g, c, detector_loop.NODES.index("vout"), detector_loop.NODES.index("drive"))
+    return output_zeros.nearest_real(zeros, -1e8, side=-1)
+
+
+def test_held_rail_gives_g_d_over_cc():
+    # the sense node's high-pass adds 1/(Rb Cf), 0.2 % of G_d/Cc
+    expected = -2e-3 / 10e-12 - 1 / (detector_loop.DETECTOR_BIAS * 2e-12)
+    assert detector_zero(detector_loop.held_rail(detector_elements(1e-9))) == pytest.approx(expected, rel=1e-3)
+
+
+def test_rail_as_stiff_as_m18_halves_the_zero():
+    expected = -1e-3 / 10e-12 - 1 / (detector_loop.DETECTOR_BIAS * 2e-12)
+    assert detector_zero(detector_elements(200e-6)) == pytest.approx(expected, rel=1e-3)
 
 
 def run_folder(tmp_path, text):
@@ -112,11 +141,15 @@ def test_case_gives_the_detector_margin(tmp_path, capsys):
     detector_loop.main(["--run", "typical", folder])
     figures = {key: float(value) for key, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
-    # the full model's detector zero lies in the left half plane, beside the two-node model's
-    assert -40 < figures["typical.detector_zero_full_mhz"] < -30
+    # the detector zero lies in the left half plane in every model, near G_d/Cc with the source held
+    assert -35 < figures["typical.detector_zero_full_mhz"] < -25
     assert figures["typical.detector_zero_full_mhz"] / figures["typical.detector_zero_nodal_mhz"] == (
-        pytest.approx(1, abs=0.15))
-    assert 10 < figures["typical.pm_with_deg"] < 60
+        pytest.approx(1, abs=0.2))
+    assert -45 < figures["typical.rail_detector_zero_mhz"] < -30
+    assert 5 < figures["typical.rail_zero_pair_mhz"] < figures["typical.rail_pole_pair_mhz"] < 30
+    assert 230 < figures["typical.miller_zero_full_mhz"] == figures["typical.rail_miller_zero_mhz"] < 350
+    assert 0 <= figures["typical.g_d_rest_us"] < 1e-3 * figures["typical.g_d_ms"]
+    assert 10 < figures["typical.pm_with_deg"] < 70
     assert figures["typical.pm_without_deg"] > figures["typical.pm_with_deg"]
     assert figures["typical.unity_with_mhz"] > figures["typical.unity_without_mhz"]
 
@@ -133,7 +166,7 @@ def test_missing_value_fails(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    text = open(CASE).read().replace("gm20_dip            =  1.057085e-03", "gm20_dip = 1.05x-03")
+    text = re.sub(r"^gm20_dip .*$", "gm20_dip = 1.05x-03", open(CASE).read(), flags=re.M)
     with pytest.raises(MeasurementError, match="gm20_dip"):
         detector_loop.read_values(run_folder(tmp_path, text))
 

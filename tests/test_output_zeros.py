@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -80,18 +81,52 @@ def test_zeros_in_opposite_half_planes_fail():
         output_zeros.checked_ratio("detector", -2e8, None)
 
 
-def test_derivation_far_from_the_nodal_model_fails():
-    # a large Cgd beside a large injection is what the derivation leaves out
-    values = known_values(gi_ms=10.0, cgd_pass_pf=5.0, cg_pf=20.0, g_gate_us=2000.0)
-    with pytest.raises(MeasurementError, match="derived detector zero"):
-        output_zeros.compare(values)
+def full_model(values, **changes):
+    e = output_zeros.elements(values)
+    e.update(changes)
+    g, c = output_zeros.two_node(e)
+    return (g, c, *(output_zeros.NODES.index(name) for name in ("gate", "vout", "drive")))
 
 
-def test_polynomial_determinant_of_a_known_matrix():
-    # det([[1 + 2p, 3], [4p, 5 + p]]) = 5 - p + 2p^2
-    a = output_zeros.np.array([[1.0, 3.0], [0.0, 5.0]])
-    b = output_zeros.np.array([[2.0, 0.0], [4.0, 1.0]])
-    assert list(output_zeros.polynomial_determinant(a, b)) == pytest.approx([5, -1, 2])
+def test_a_fuller_model_with_the_same_values_agrees():
+    values = known_values(gi_ms=4.0)
+    figures = output_zeros.compare(values, full_model(values))
+    assert figures["detector_zero_full_ratio"] == pytest.approx(1, abs=1e-3)
+    assert figures["miller_zero_full_ratio"] == pytest.approx(1, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"g_d": 2 * G_D}, {"g_d": G_D / 2}, {"g_d": -G_D}])
+def test_a_fuller_model_twice_or_half_or_reversed_fails(changes):
+    with pytest.raises(MeasurementError, match="detector"):
+        output_zeros.compare(known_values(), full_model(known_values(), **changes))
+
+
+def test_a_fuller_model_with_a_doubled_miller_zero_fails():
+    with pytest.raises(MeasurementError, match="Miller"):
+        output_zeros.compare(known_values(), full_model(known_values(), gmp=2 * GMP))
+
+
+def test_pencil_with_complex_roots():
+    # det(a + s b) = 5 - 1e-9 s + 2e-18 s^2
+    a = np.array([[1.0, 3.0], [0.0, 5.0]])
+    b = np.array([[2e-9, 0.0], [4e-9, 1e-9]])
+    zeros = sorted(output_zeros.pencil_zeros(a, b), key=lambda z: z.imag)
+    root = math.sqrt(39) * 1e-9 / 4e-18
+    assert zeros[0] == pytest.approx(2.5e8 - 1j * root, rel=1e-9)
+    assert zeros[1] == pytest.approx(2.5e8 + 1j * root, rel=1e-9)
+
+
+def test_pencil_drops_the_zero_at_infinity():
+    # det = 2 (1 + 1e-9 s): one finite zero, the other at infinity
+    zeros = output_zeros.pencil_zeros(np.diag([1.0, 2.0]), np.diag([1e-9, 0.0]))
+    assert list(zeros) == pytest.approx([-1e9], rel=1e-9)
+
+
+def test_pencil_of_a_singular_model_fails():
+    with pytest.raises(MeasurementError, match="singular"):
+        output_zeros.pencil_zeros(np.zeros((2, 2)), np.zeros((2, 2)))
+    with pytest.raises(MeasurementError, match="not finite"):
+        output_zeros.pencil_zeros(np.array([[math.nan]]), np.array([[1e-12]]))
 
 
 @pytest.mark.parametrize("name", ["gd_ms", "gmp_dip_ms", "cc_pf", "cgd_pass_pf"])
