@@ -64,7 +64,10 @@ save v(vout) i(vsupply) v(half) v(start) v(fire0) v(done) v(pass) v(xldo.ibias)
 * d_cosim opens its library in the working folder when the run starts, and a model line takes no variable
 setcs library_folder = "$ROOT/build"
 cd $library_folder
-tran 2n 42u
+
+* the step is held to 1 ns, because at fast_hot and 2.0 V the default 2 ns stalls at a clock edge
+* with timestep too small on the vdig source
+tran 2n 42u 0 1n
 
 * the pass device feeds the test cell sink from vin, so the sink current is the rise of the vin current
 let isupply = -i(vsupply)
