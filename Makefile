@@ -9,7 +9,7 @@ SIM_JOBS ?= 2
 # written only once every corner has run, so that detector-loop never reads a partial sweep
 VALUES_LOG := build/sweeps/fda_values.log
 
-.PHONY: all setup cosim step sim test unit signoff pending plot mismatch crossings fda-values clean
+.PHONY: all setup cosim step sim test unit signoff pending plot mismatch crossings supply-edges fda-values clean
 
 all: cosim gds
 
@@ -107,3 +107,11 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 
 clean:
 	rm -rf build spec
+
+# supply step with 100 ns edges at every corner, outside CI; doc/notes.rst records its figures
+supply-edges: cosim gds
+	mkdir -p build/sweeps
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim signoff/sweeps/colza_supply_edges.toml line --corner $$corner \
+			--out build/sweeps/supply_edges.$$corner || exit 1; \
+	done | tee build/sweeps/supply_edges.log

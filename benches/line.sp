@@ -1,8 +1,9 @@
 colza-rail supply step, 1.6 to 2.0 V in 1 us and back
 .include cells/colza_ldo.sp
 
-* input stepped at 2 and 10 us through the supply's own resistance
-vin_src vin_src 0 pwl(0 1.6 2u 1.6 3u 2.0 10u 2.0 11u 1.6)
+* input stepped at 2 and 10 us through the supply's own resistance, edges 1 us unless a sweep sets them
+.param edge=1u
+vin_src vin_src 0 pwl(0 1.6 2u 1.6 {2u+edge} 2.0 10u 2.0 {10u+edge} 1.6)
 rin vin_src vin 0.5
 vdig vdig 0 {vdig}
 ven en_src 0 {vdig}

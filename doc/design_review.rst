@@ -205,3 +205,99 @@ and signoff/pending lists it.
      - Step deck of 16 us, 10 mismatch samples a temperature in CI and 50
        in make mismatch.
      - CI time in each closing note; doc/mismatch.rst.
+
+Review of the built specification and of the plan for the modes
+----------------------------------------------------------------
+
+A later reading of the signed-off circuit found five cases that no row
+named (S1 to S5 of "Review of the built specification"), and a review of
+the plan for the modes found why the first remedies for two of them fail
+(P1 to P3 of "Review of the plan for the modes"). Their labels are those
+of the review, not the S1 to S4 of the second plan reading above. Every
+row named here runs at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 30 27 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1 supply reads as load
+     - serious
+     - M18's source sat at vin while Cf held sp to vout, so a 1.6 to
+       2.0 V step in 1 us under 20 mA lifted vout 202 to 219 mV, and
+       ripple near 1 MHz passed with up to 1.26 dB of gain.
+     - M18 on a local rail held from vss (shunt-regulated, 8 pF, refill
+       mirror); the rise detector and the amplifier's up boost carry the
+       gate through the step.
+     - line_up and line_down at 1 and 20 mA, line_settle (line bench,
+       -40 and 85 C); psrr_floor and psrr_floor_high at 0.1 and 20 mA,
+       -40, 27 and 85 C (psrr_floor_high is in signoff/pending); the
+       100 ns edges run of ``make supply-edges``, recorded in the design
+       notes.
+   * - S2 test escape
+     - serious
+     - The segmented sink started slower than 40 mA/us, so the test step
+       dipped 0.83 times the specification's step, and a part with xm20
+       at a tenth (238.3 mV) passed.
+     - The first 100 ns come from segment 0 alone on a clock-timed ramp,
+       and the test step is at least as severe as the specification's.
+     - test_severity_under and test_severity_over (severity bench, -40
+       and 85 C); test_mode at every corner and on every mismatch sample
+       of the test-cell set; planted fault fda_gate_pull_tenth must fail
+       test_mode.
+   * - S3 release to no load
+     - serious
+     - 0 to 20 mA and back at slow_cold, 85 C dipped 192.8 mV, rose
+       190.0 mV and settled 6.7 us after the release, with the dip
+       detector firing three times on the divider's current alone.
+     - x8 sink from vout on the reverse path, d18 held just under the
+       mirror's conduction, x20 gate pull-down, 3 pF Cf.
+     - zero_undershoot, zero_overshoot and zero_settle (step_zero bench,
+       -40 and 85 C).
+   * - S4 enable glitch
+     - serious
+     - The dip clamp acted from the bias's decay, so a 300 ns low pulse
+       on en under 20 mA dropped vout to 0.97 V and restarted it to
+       1.267 V.
+     - A clamp on d18 driven from en_hv through an inverter, the rail
+       that empties with the bias, and sp lifted while unbiased so that
+       the restart finds M18 off.
+     - en_glitch_peak and en_glitch_settle (a second case of the disable
+       bench); disable_gate.
+   * - S5 the detector's zero
+     - moderate
+     - The datasheet cited the zero 1/(r20 Cf) of the published detector,
+       which this circuit does not have, because Cf and r20 share no node.
+     - The loop gain at the output node derived with the gate path's
+       transconductance G_d beside the Miller path; the zeros near G_d/Cc
+       and at gmp/(Cc + Cgd) listed at each corner and checked against a
+       nodal model.
+     - ``make fda-values`` and ``make detector-loop``
+       (scripts/output_zeros.py, scripts/detector_loop.py) and their
+       tests on known cases; the datasheet's small-signal analysis.
+   * - P1 neither supply remedy works
+     - serious
+     - A capacitor from vin onto sp divides the dip as it divides the
+       supply step, and a bias that follows vin within the dead zone
+       forgets the dip 100 ns into the ramp.
+     - The dip detector is referenced to vss, as in S1.
+     - The rows of S1 and the 100 ns edges run.
+   * - P2 ripple gain cannot be zero everywhere
+     - serious
+     - Above the crossover the rejection is the loop's sensitivity, which
+       must rise above 0 dB somewhere.
+     - At least 0 dB up to 100 kHz and at least -0.7 dB above it;
+       feed-forward capacitor across the divider's top half.
+     - psrr_floor and psrr_floor_high (the latter in signoff/pending at
+       fast_hot, -40 C).
+   * - P3 a ratio window for the test cannot hold
+     - serious
+     - The dip follows the sink's slope in the first 50 ns, and a window
+       on the sink's ramp spans 0.80 to 1.26 of the specification's
+       slope across corners.
+     - The test is judged by verdicts, as in S2.
+     - The rows and the planted fault of S2.

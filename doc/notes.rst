@@ -451,3 +451,135 @@ limit of the model_undershoot row, and the transistors' to 611.8 mV at
 typical. The model does not follow that fault closely
 (its dip fit leaves a 98.5% misfit and its error is 65%), because it has
 no form for a detector without a gate output.
+
+Supply step read as a dip
+-------------------------
+
+Failure: with M18's source at vin and sp held to vout by Cf, a 1.6 to
+2.0 V input step in 1 us under 20 mA raised M18's source-gate voltage as
+a dip would. In a typical, 85 C run of the supply step (a scratch deck
+with the line bench's stimulus) d18 stayed near 0.8 V for more than 7 us
+and vout sat at 1.35 to 1.41 V.
+
+Cause: the detector's source moved with vin, while its gate followed vin
+only through the 1.5 Mohm bias and about 3 us.
+
+Fix: M18 now runs from a local rail vrail held from vss, one nMOS
+gate-source voltage plus one pMOS source-gate voltage above it, so a
+supply step no longer reaches its source-gate voltage. Four circuits were
+tried on the way, each at typical, 85 C with the step bench's stimulus
+and the 0.1 mA floor:
+
+- A common-gate nMOS with Cf on its source and a vss-referenced gate
+  bias kept line_up near 50 mV, but gave 187 to 227 mV on the falling
+  supply and 253 to 311 mV of undershoot. Its output is Cf times the
+  slope of vout alone, so it stops pulling the gate once the ramp's
+  slope is steady, well before the error amplifier's slew boost takes
+  over about 350 ns into the ramp.
+- A pMOS detector on a rail of two stacked diodes fed with 8 uA met the
+  supply rows (43 to 96 mV) but gave 158 to 231 mV of undershoot,
+  because the rail sagged about 100 mV while M18 drew its peak.
+- A shunt-regulated rail (a 16 uA feed, a x20 mirror shunt and 2 pF)
+  sagged only about 40 mV but still gave 170.5 mV, against 144.6 mV for
+  the vin-referenced detector in the same run. Most of the loss came from
+  the first 40 ns, where the shunt had to let go of its current before
+  the rail could feed M18.
+- A flipped-follower rail (a pMOS from vin driven from the sense
+  device's drain) was tried for its low impedance. Its drive node cannot
+  rise above the rail, so above about 1.9 V the sense device reversed,
+  the rail rose to 1.38 V, M18 fired and vout stayed at 1.28 V after the
+  supply step. The folded form of it rang, because both of its
+  high-impedance nodes carried comparable poles.
+
+The rail kept is the shunt-regulated one, with an 8 uA feed, 8 pF for
+the first peak and a refill mirror (xrail_refill) that returns to the
+rail what M18 draws past its offset. The undershoot at typical, 85 C is
+157.6 mV with that rail alone, before the changes noted below.
+
+Restart fired the dip detector
+------------------------------
+
+Failure: after a 300 ns low pulse on en under 20 mA, vout collapsed and
+restarted through the soft-start as intended, but then rose to 1.27 V
+at typical and 1.335 V at fast_hot, -40 C about 20 us later, and had not
+settled 25 us after en returned.
+
+Cause: when the bias returned the rail rose within a microsecond, while
+sp followed it through 1.5 Mohm and about 3 us, so M18 saw a large
+source-gate voltage and pulled the gate down.
+
+Fix: xsp_preset lifts sp towards vin while the bias is absent (the
+disarm node), so the rail's rise finds M18 off and sp then falls to its
+baseline from above. The glitch now peaks at the regulated value and
+settles in 11 to 13 us at typical.
+
+Release to no load
+------------------
+
+Failure: with the rail in place, the 0 to 20 mA step at slow_cold, 85 C
+dipped 201.0 mV, rose 182.6 mV and settled 4.41 us after the release.
+After the release vout fell on the divider current alone at about
+80 mV/us, and the dip detector fired as it passed 1.19 V.
+
+Cause: from no load the pass gate must travel about 0.4 V before the
+pass device conducts, and the detector spent about 30 ns charging d18
+from near vss to the mirror's threshold. After the release the reverse
+path's sink from vout (x2) was too small to bring vout down before the
+baseline caught up.
+
+Fix: the sink from vout xm29 is x8 (the release settles in 2.07 us), Cf
+is 3 pF with a 1 Mohm bias (3 us kept), the gate pull-down is x20, and a
+follower (xfloor) holds d18 just under the mirror's conduction at rest,
+biased by a replica stack of the follower and of xm19. The undershoot
+from no load at slow_cold, 85 C fell to 173.5 mV and the main step's to
+145.2 mV there (159.3 mV before this work). The first replica, with its
+top device equal to the follower, left xm19 conducting at rest, and the
+output sat at 1.24 to 1.27 V. The top device is now 60 times the
+follower, so that d18 rests about 150 mV lower, and the detector's rest
+current is 0.02 to 0.07 uA. A 2 uA offset in place of 3 uA also fired at
+rest (1.223 V). Doubling or quadrupling the injection gained 2 mV or
+lost 1 mV.
+
+Supply rejection above the crossover
+------------------------------------
+
+Failure: the psrr_floor bench gave -1.07 dB at 0.1 mA, -40 C and
+-0.78 dB at 20 mA at typical, near 0.6 and 1.1 MHz, against the -0.7 dB
+floor above 100 kHz.
+
+Cause: above the main loop's crossover the output sees the error
+amplifier's integrating current against the load capacitor, with only
+the pass device's transconductance to damp it. The amplifier's excess
+phase there turns the damping partly negative.
+
+Attempts, each run with the psrr_floor bench at typical, 27 C unless
+named:
+
+1. 2 and 3 pF from the gate to vin, to make the gate follow the supply:
+   -0.97 and -0.95 dB at 0.1 mA, and the undershoot at slow_cold, 85 C
+   rose by 11 to 21 mV. Not kept.
+2. A 4 pF feed-forward capacitor across the divider's top half (xcff),
+   whose lead offsets the amplifier's lag: -0.48 dB at 0.1 mA and
+   -0.56 dB at 20 mA at typical, -0.15 and -0.40 dB at slow_cold, 85 C,
+   but -0.744 and -0.732 dB at fast_hot, -40 C. The phase margin rose
+   from 62.9 to 64.4 deg at typical and 0 mA, and the step did not
+   change. Kept.
+3. 6 pF in its place: -0.58 dB at 0.1 mA but -0.80 dB at 20 mA at
+   fast_hot, -40 C, where the worst point moved up to 2.4 MHz.
+
+The 20 mA case at fast_hot, -40 C is the same with the detector of the
+previous cut (-0.734 dB), so it belongs to the error amplifier and the
+pass device. psrr_floor_high stays in signoff/pending with its best
+figure.
+
+Supply step with 100 ns edges
+-----------------------------
+
+The supply step with 100 ns edges (``make supply-edges``, which runs the
+line bench through signoff/sweeps/colza_supply_edges.toml; this run on
+the schematic at the three corners, -40 and 85 C, 1 and 20 mA) gives
+vout excursions of 103 to 171 mV on the rising edge and 73 to 119 mV on
+the falling edge, and settles within 1.1 us. The rising edge misses the
+150 mV that the 1 us rows allow at 1 mA: 156.2 mV at typical, 85 C,
+150.8 and 171.1 mV at slow_cold, -40 and 85 C. No row of the
+specification sets these edges, and no change was made for them.
