@@ -566,6 +566,10 @@ named:
    change. Kept.
 3. 6 pF in its place: -0.58 dB at 0.1 mA but -0.80 dB at 20 mA at
    fast_hot, -40 C, where the worst point moved up to 2.4 MHz.
+4. 6 or 8 pF with 17.7 or 12 kOhm in series, to keep the lead near
+   600 kHz and end it near 1.5 MHz: -0.59 and -0.54 dB at 0.1 mA but
+   -0.77 and -0.79 dB at 20 mA at typical, and -0.87 to -1.02 dB at
+   fast_hot, -40 C. Not kept.
 
 The 20 mA case at fast_hot, -40 C is the same with the detector of the
 previous cut (-0.734 dB), so it belongs to the error amplifier and the
