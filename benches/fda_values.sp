@@ -52,6 +52,12 @@ set dev_rail_sense_diode = @n.xfda.xrail_sense_diode.nsg13_hv_nmos
 set dev_rail_shunt = @n.xfda.xrail_shunt.nsg13_hv_nmos
 set dev_baseline = @n.xfda.xmpd.nsg13_hv_pmos
 set dev_baseline_feed = @n.xfda.xmnd.nsg13_hv_nmos
+set dev_floor = @n.xfda.xfloor.nsg13_hv_nmos
+set dev_floor_feed = @n.xfda.xfloor_feed.nsg13_hv_pmos
+set dev_floor_top = @n.xfda.xfloor_top.nsg13_hv_nmos
+set dev_floor_bottom = @n.xfda.xfloor_bottom.nsg13_hv_nmos
+set dev_refill = @n.xfda.xrail_refill.nsg13_hv_pmos
+set dev_preset = @n.xfda.xsp_preset.nsg13_hv_nmos
 
 save v(vout) v(ibias)
 + {$dev_detector}[gm] {$dev_mirror}[gm]
@@ -99,6 +105,17 @@ save v(vout) v(ibias)
 + {$dev_baseline}[gm] {$dev_baseline}[gds] {$dev_baseline}[cgg]
 + {$dev_baseline}[cgsol] {$dev_baseline}[cgdol] {$dev_baseline}[cjd]
 + {$dev_baseline_feed}[gds] {$dev_baseline_feed}[cjd]
++ {$dev_floor}[gm] {$dev_floor}[gmb] {$dev_floor}[gds] {$dev_floor}[cgg] {$dev_floor}[cgs]
++ {$dev_floor}[cgsol] {$dev_floor}[cgdol] {$dev_floor}[cjs]
++ {$dev_floor_feed}[gds] {$dev_floor_feed}[cjd]
++ {$dev_floor_top}[gm] {$dev_floor_top}[gmb] {$dev_floor_top}[gds] {$dev_floor_top}[cgg]
++ {$dev_floor_top}[cgsol] {$dev_floor_top}[cgdol] {$dev_floor_top}[cjd] {$dev_floor_top}[cjs]
++ {$dev_floor_bottom}[gm] {$dev_floor_bottom}[gds] {$dev_floor_bottom}[cgg]
++ {$dev_floor_bottom}[cgsol] {$dev_floor_bottom}[cgdol] {$dev_floor_bottom}[cjd]
++ {$dev_refill}[gm] {$dev_refill}[gds] {$dev_refill}[cgg] {$dev_refill}[cgsol]
++ {$dev_refill}[cgdol] {$dev_refill}[cjd]
++ {$dev_preset}[gm] {$dev_preset}[gmb] {$dev_preset}[gds] {$dev_preset}[cgs] {$dev_preset}[cgsol]
++ {$dev_preset}[cjs] {$dev_ea_fb}[cgg] {$dev_ea_fb}[cgsol] {$dev_ea_fb}[cgdol]
 tran 1n 3u
 meas tran vpre avg v(vout) from=1.5u to=2u
 meas tran ibias_pre find v(ibias) at=1.9u
@@ -268,6 +285,58 @@ meas tran cjd_baseline_dip find cjd_baseline at=t_dip
 meas tran gds_baseline_feed_dip find gds_baseline_feed at=t_dip
 meas tran cjd_baseline_feed_dip find cjd_baseline_feed at=t_dip
 
+* the follower holding d18, its bias stack, the rail's refill, the sp preset and the amplifier's input
+let gm_floor = {$dev_floor}[gm]
+let gmb_floor = {$dev_floor}[gmb]
+let gds_floor = {$dev_floor}[gds]
+let cg_floor = {$dev_floor}[cgg] + {$dev_floor}[cgsol] + {$dev_floor}[cgdol]
+let cgs_floor = {$dev_floor}[cgs] + {$dev_floor}[cgsol]
+let cjs_floor = {$dev_floor}[cjs]
+let gds_floor_feed = {$dev_floor_feed}[gds]
+let cjd_floor_feed = {$dev_floor_feed}[cjd]
+let gm_floor_top = {$dev_floor_top}[gm]
+let gmb_floor_top = {$dev_floor_top}[gmb]
+let gds_floor_top = {$dev_floor_top}[gds]
+let cg_floor_top = {$dev_floor_top}[cgg] + {$dev_floor_top}[cgsol] + {$dev_floor_top}[cgdol]
+let cjd_floor_top = {$dev_floor_top}[cjd]
+let cjs_floor_top = {$dev_floor_top}[cjs]
+let gm_floor_bottom = {$dev_floor_bottom}[gm]
+let gds_floor_bottom = {$dev_floor_bottom}[gds]
+let cg_floor_bottom = {$dev_floor_bottom}[cgg] + {$dev_floor_bottom}[cgsol] + {$dev_floor_bottom}[cgdol]
+let cjd_floor_bottom = {$dev_floor_bottom}[cjd]
+let gm_refill = {$dev_refill}[gm]
+let gds_refill = {$dev_refill}[gds]
+let cg_refill = {$dev_refill}[cgg] + {$dev_refill}[cgsol] + {$dev_refill}[cgdol]
+let cjd_refill = {$dev_refill}[cjd]
+let g_preset = {$dev_preset}[gm] + {$dev_preset}[gmb] + {$dev_preset}[gds]
+let c_preset = {$dev_preset}[cgs] + {$dev_preset}[cgsol] + {$dev_preset}[cjs]
+let cg_fb = {$dev_ea_fb}[cgg] + {$dev_ea_fb}[cgsol] + {$dev_ea_fb}[cgdol]
+meas tran gm_floor_dip find gm_floor at=t_dip
+meas tran gmb_floor_dip find gmb_floor at=t_dip
+meas tran gds_floor_dip find gds_floor at=t_dip
+meas tran cg_floor_dip find cg_floor at=t_dip
+meas tran cgs_floor_dip find cgs_floor at=t_dip
+meas tran cjs_floor_dip find cjs_floor at=t_dip
+meas tran gds_floor_feed_dip find gds_floor_feed at=t_dip
+meas tran cjd_floor_feed_dip find cjd_floor_feed at=t_dip
+meas tran gm_floor_top_dip find gm_floor_top at=t_dip
+meas tran gmb_floor_top_dip find gmb_floor_top at=t_dip
+meas tran gds_floor_top_dip find gds_floor_top at=t_dip
+meas tran cg_floor_top_dip find cg_floor_top at=t_dip
+meas tran cjd_floor_top_dip find cjd_floor_top at=t_dip
+meas tran cjs_floor_top_dip find cjs_floor_top at=t_dip
+meas tran gm_floor_bottom_dip find gm_floor_bottom at=t_dip
+meas tran gds_floor_bottom_dip find gds_floor_bottom at=t_dip
+meas tran cg_floor_bottom_dip find cg_floor_bottom at=t_dip
+meas tran cjd_floor_bottom_dip find cjd_floor_bottom at=t_dip
+meas tran gm_refill_dip find gm_refill at=t_dip
+meas tran gds_refill_dip find gds_refill at=t_dip
+meas tran cg_refill_dip find cg_refill at=t_dip
+meas tran cjd_refill_dip find cjd_refill at=t_dip
+meas tran g_preset_dip find g_preset at=t_dip
+meas tran c_preset_dip find c_preset at=t_dip
+meas tran cg_fb_dip find cg_fb at=t_dip
+
 * the same path at rest, where the offset may hold the mirror off
 meas tran c_sense_rest find c_sense at=1.9u
 meas tran gds_detector_rest find gds_detector at=1.9u
@@ -275,12 +344,17 @@ meas tran gm19_rest find gm19 at=1.9u
 meas tran gds19_rest find gds19 at=1.9u
 meas tran gdsoff_rest find gdsoff at=1.9u
 meas tran gm20_rest find gm20 at=1.9u
+meas tran gm_floor_rest find gm_floor at=1.9u
+meas tran gmb_floor_rest find gmb_floor at=1.9u
+meas tran gds_floor_rest find gds_floor at=1.9u
 
-* cf, cc, the load and the rail's capacitor from their geometry, 1.5 fF/um2 and 40 aF/um of edge
-let cf = 36.5*36.5*1.5e-15 + 4*36.5*40e-18
+* mim capacitors from their geometry, 1.5 fF/um2 and 40 aF/um of edge
+let cf = 44.7*44.7*1.5e-15 + 4*44.7*40e-18
+let cr = 36.5*36.5*1.5e-15 + 4*36.5*40e-18
 let cc = 81.6*81.6*1.5e-15 + 4*81.6*40e-18
+let cff = 51.6*51.6*1.5e-15 + 4*51.6*40e-18
 let cl = 365.15*365.15*1.5e-15 + 4*365.15*40e-18
-let c_rail = 36.5*36.5*1.5e-15 + 4*36.5*40e-18
+let c_rail = 73*73*1.5e-15 + 4*73*40e-18
 if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let t_dip_ns = 1e9*(t_dip - 2u)
   let gm_detector_rest_us = 1e6*gm_detector_rest
@@ -292,23 +366,35 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   let cgd_pass_pf = 1e12*(cgd_dip + cgdol_dip)
   let cgs_pass_pf = 1e12*(cgs_dip + cgsol_dip)
   let cf_pf = 1e12*cf
+  let cr_pf = 1e12*cr
   let cc_pf = 1e12*cc
+  let cff_pf = 1e12*cff
   let cl_pf = 1e12*cl
   let gate_drain_zero_mhz = 1e-6*gmp_dip/(2*pi*1e-12*cgd_pass_pf)
   let miller_zero_mhz = 1e-6*gmp_dip/(2*pi*(cc + 1e-12*cgd_pass_pf))
 
   * detector path with m18's source held, the sense node's high-pass well below the dip
-  let coupling = cf/(cf + c_sense_dip)
-  let g_d18 = gm19_dip + gds19_dip + gds_detector_dip + gdsoff_dip
+  * the follower's gate taken as held, its source conductance loads d18
+  let coupling = cf/(cf + c_sense_dip + c_preset_dip)
+  let g_floor = gm_floor_dip + gmb_floor_dip + gds_floor_dip
+  let g_d18 = gm19_dip + gds19_dip + gds_detector_dip + gdsoff_dip + g_floor
   let gd_ms = 1e3*coupling*gm_detector_dip*gm20_dip/g_d18
   let gi_ms = 1e3*coupling*gm_detector_dip*(gm24_dip/g_d18)*gm26_dip/(gm25_dip + gds25_dip + gds24_dip)
 
   * the same before the step, where xmoffn holds the mirror off
-  let g_d18_rest = gm19_rest + gds19_rest + gds_detector_rest + gdsoff_rest
+  let g_floor_rest = gm_floor_rest + gmb_floor_rest + gds_floor_rest
+  let g_d18_rest = gm19_rest + gds19_rest + gds_detector_rest + gdsoff_rest + g_floor_rest
   let gd_rest_us = 1e6*cf/(cf + c_sense_rest)*gm_detector_rest*gm20_rest/g_d18_rest
+  let gm19_rest_us = 1e6*gm19_rest
+  let g_floor_rest_us = 1e6*g_floor_rest
+  let g_floor_dip_us = 1e6*g_floor
+
+  * the amplifier's transconductance from fb into the gate
+  let gm_ea_us = 1e6*2*gm_fb_dip*gm_ref_dip/(gm_fb_dip + gm_ref_dip)
+  let cg_fb_pf = 1e12*cg_fb_dip
 
   * the rail's low-frequency conductance, its shunt loop included
-  let g_rail_us = 1e6*(gds_rail_feed_dip + gds_shunt_dip + gm_rail_sense_dip*(1 + gm_shunt_dip/gm_shunt_diode_dip))
+  let g_rail_us = 1e6*(gds_rail_feed_dip + gds_refill_dip + gds_shunt_dip + gm_rail_sense_dip*(1 + gm_shunt_dip/gm_shunt_diode_dip))
   let c_rail_pf = 1e12*c_rail
 
   * every capacitance on the gate, with cc and the 60 fF wiring estimate of colza_pass
@@ -328,13 +414,20 @@ if abs(vpre - 1.2) lt 0.036 and ibias_pre gt 0.3
   echo "cgd_pass_pf = $&cgd_pass_pf"
   echo "cgs_pass_pf = $&cgs_pass_pf"
   echo "cf_pf = $&cf_pf"
+  echo "cr_pf = $&cr_pf"
   echo "cc_pf = $&cc_pf"
+  echo "cff_pf = $&cff_pf"
   echo "cl_pf = $&cl_pf"
   echo "gate_drain_zero_mhz = $&gate_drain_zero_mhz"
   echo "miller_zero_mhz = $&miller_zero_mhz"
   echo "gd_ms = $&gd_ms"
   echo "gi_ms = $&gi_ms"
   echo "gd_rest_us = $&gd_rest_us"
+  echo "gm19_rest_us = $&gm19_rest_us"
+  echo "g_floor_rest_us = $&g_floor_rest_us"
+  echo "g_floor_dip_us = $&g_floor_dip_us"
+  echo "gm_ea_us = $&gm_ea_us"
+  echo "cg_fb_pf = $&cg_fb_pf"
   echo "g_rail_us = $&g_rail_us"
   echo "c_rail_pf = $&c_rail_pf"
   echo "cg_pf = $&cg_pf"

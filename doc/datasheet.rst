@@ -577,7 +577,7 @@ Detector amplifier small-signal analysis
 During a dip the fast detector amplifier closes a second loop around the
 pass device. A fall of vout is coupled by Cf onto the gate of M18 (sp),
 M18 turns it into current in d18, the M19/M20 mirror pulls the pass gate
-down by 15 times that current and the M24/M25/M26 mirrors inject 20 times
+down by 20 times that current and the M24/M25/M26 mirrors inject 20 times
 it into vout. The pass device then raises its current into vout. The
 detector is class B, so at rest this loop is open and the loop bench
 cannot see it. Its small-signal behaviour is therefore taken at the bottom
@@ -599,14 +599,23 @@ Device values
 ~~~~~~~~~~~~~
 
 benches/fda_values.sp runs the step on the schematic and reads each
-device's operating-point values at the minimum of vout. It runs with
-``signoff sim --schematic`` because the device @-parameters are reached by
-instance name, which the extracted netlists renumber. ``make fda-values``
-runs it at every corner at -40, 27 and 85 C. Gate capacitances include
-the overlap parts, and Cgd of the pass device is its intrinsic part plus
-its overlap. Cf, Cc and the 200 pF load are taken from their geometry.
+device's operating-point values at the minimum of vout, and the values of
+the d18 path also before the step. It runs with ``signoff sim
+--schematic`` because the device @-parameters are reached by instance
+name, which the extracted netlists renumber. ``make fda-values`` runs it
+at every corner at -40, 27 and 85 C. Gate capacitances include the
+overlap parts, and Cgd of the pass device is its intrinsic part plus its
+overlap. Cf, Cr, Cc, Cff, the rail's capacitor and the 200 pF load are
+taken from their geometry.
 
-.. list-table:: Values at the bottom of the dip (schematic, ``make fda-values``)
+The figures in this section come from the schematic. The device values
+were taken by benches/fda_values.sp at the typical, slow_cold and
+fast_hot corners, each at -40, 27 and 85 C, with the command that ``make
+fda-values`` runs (``signoff sim --schematic
+signoff/sweeps/colza_values.toml fda_values --corner C -j 2``), and
+scripts/detector_loop.py solved the models from these nine runs.
+
+.. list-table:: Values at the bottom of the dip (schematic, benches/fda_values.sp)
    :header-rows: 1
 
    * - Quantity
@@ -614,64 +623,74 @@ its overlap. Cf, Cc and the 200 pF load are taken from their geometry.
      - slow_cold, -40 C
      - fast_hot, 85 C
    * - dip after the start of the edge (ns)
-     - 45.4
-     - 47.6
-     - 42.5
+     - 43.0
+     - 44.0
+     - 43.0
    * - gm18 (uS)
-     - 198
-     - 228
-     - 180
+     - 169
+     - 187
+     - 159
    * - gm19, mirror input (uS)
-     - 74.5
-     - 91.5
-     - 62.4
+     - 63.6
+     - 78.2
+     - 55.0
    * - gm20, gate pull-down (uS)
-     - 1057
-     - 1097
-     - 970
+     - 1187
+     - 1204
+     - 1136
    * - r20 = 1/gds20 (kOhm)
-     - 38.4
-     - 34.6
-     - 43.7
+     - 35.0
+     - 32.6
+     - 37.8
    * - gm24 / gm26, injection mirror (uS)
-     - 155 / 1015
-     - 181 / 1066
-     - 135 / 949
+     - 134 / 868
+     - 157 / 908
+     - 120 / 843
+   * - gm of the rail's refill (uS)
+     - 46.3
+     - 41.5
+     - 45.6
    * - gmp / gds of the pass device (mS / uS)
-     - 17.57 / 116
-     - 19.10 / 151
-     - 15.49 / 92
+     - 16.95 / 111
+     - 18.58 / 151
+     - 16.39 / 99
    * - Cgd / Cgs of the pass device (pF)
-     - 0.268 / 1.80
-     - 0.261 / 1.84
-     - 0.277 / 1.76
+     - 0.268 / 1.78
+     - 0.262 / 1.83
+     - 0.277 / 1.78
    * - sp / d18 node capacitance (fF)
-     - 235 / 51.8
-     - 235 / 53.3
-     - 238 / 50.4
+     - 230 / 61.7
+     - 229 / 61.8
+     - 236 / 61.9
 
-Cf is 2.00 pF and Cc 10.0 pF at every corner. The error amplifier's down
-boost is off at the bottom of the dip (gm of xdown_out below 0.01 uS at
-every corner and temperature), and its input pair gives only 14 to 24 uS
-from fb to the gate, so the amplifier plays no part at these frequencies.
+Cf is 3.00 pF, Cr 2.00 pF, Cc 10.0 pF, Cff 4.00 pF and the rail's
+capacitor 8.01 pF at every corner. The error amplifier's down boost is
+off at the bottom of the dip (gm of xdown_out below 0.01 uS at every
+corner and temperature). Its input pair gives 7.1 to 16.3 uS from fb to
+the gate, and Cff hands it the whole of vout above the divider's pole
+near 3 MHz. That adds under 1 % to G_d, and the derivation below carries
+it.
 
 Equations
 ~~~~~~~~~
 
-Above the high-pass corner of sp, 1/(2 pi Rb (Cf + Csp)) or about 47 kHz
-with Rb = 1.5 MOhm, the detector acts as a transconductance from vout to
+Above the high-pass corner of sp, 1/(2 pi Rb (Cf + Csp)) or about 49 kHz
+with Rb = 1 MOhm, the detector acts as a transconductance from vout to
 the pass gate:
 
 .. math::
 
    G_d(s) = \frac{C_f}{C_f + C_{sp}} \, \frac{g_{m18} \, g_{m20}}{g_{d18} + s C_{d18}}
 
-where g_d18 is gm19 plus the conductances on d18. Its pole lies at 170 to
-260 MHz. The injection is a second transconductance G_i from vout into
-vout through the M24/M25/M26 mirrors. M18's source is taken as held here.
-With the gate capacitance C_g = Cgs + Cgd + Cc plus the wiring and the
-drains on the gate, the gate conductance g_gate and Cgd left out, the
-loop gain at the output node above the gate pole 1/(2 pi r20 C_g) is
+where g_d18 is gm19 plus the conductances on d18, among them the source
+of the follower xfloor with its gate taken as held. The follower gives up
+its current as M18 passes the offset and adds below 0.02 uS at the bottom
+of the dip. The pole of d18 lies at 150 to 210 MHz. The injection is a
+second transconductance G_i from vout into vout through the M24/M25/M26
+mirrors. M18's source is taken as held here. With the gate capacitance
+C_g = Cgs + Cgd + Cc plus the wiring and the drains on the gate, the gate
+conductance g_gate and Cgd left out, the loop gain at the output node
+above the gate pole 1/(2 pi r20 C_g) is
 
 .. math::
 
@@ -687,45 +706,47 @@ detector zero
 
 .. math::
 
-   z_d = -\frac{g_{mp} G_d + G_i \, g_{gate}}{g_{mp} C_c + G_i C_g}
-       \approx -\frac{G_d}{C_c}
+   z_d = -\frac{g_{mp} G + G_i \, g_{gate}}{g_{mp} C_c + G_i C_g}
+       \approx -\frac{G_d}{C_c},
+   \qquad G = G_d + g_{m,ea} \frac{C_{ff}}{C_{ff} + C_{fb}}
 
 in the left half plane, where the detector's path hands over to the
-Miller and injection paths. The injection lowers it by 13 to 19 % from
-G_d/Cc. With the output node closed, Cc and Cgd feed the gate forward
-into vout and place the right-half-plane zero gmp/(Cc + Cgd). Cgd alone
-places gmp/Cgd.
+Miller and injection paths. g_m,ea is the amplifier's transconductance
+from fb to the gate and C_fb the amplifier's input and the wiring on fb.
+The injection lowers the zero by 14 to 19 % from G_d/Cc. With the output
+node closed, Cc and Cgd feed the gate forward into vout and place the
+right-half-plane zero gmp/(Cc + Cgd). Cgd alone places gmp/Cgd.
 
-Before the step, the 3 uA offset of xmoffn holds M19 off (gm19 below
-1 nS). G_d from the same formula is then at most 0.01 uS at every corner
-and temperature, against 1.8 to 2.2 mS at the bottom of the dip, so the
-detector zero exists only during a dip.
+Before the step, the follower xfloor holds d18 just under the mirror's
+conduction. Its source conductance, 17 to 21 uS, loads d18, while gm19 is
+11 to 29 nS and gm18 38 to 53 uS. G_d from the same formula is then 0.54
+to 1.93 uS at every corner and temperature, against 2.49 to 2.96 mS at
+the bottom of the dip, so the detector zero exists only during a dip.
 
 M18's source sits on the detector's local rail, which is held from vss by
-a shunt loop and a 2 pF capacitor. At low frequency the rail's
-conductance (shunt loop included) is 79 to 203 uS, of the order of gm18,
-and the capacitor takes over from 6 to 15 MHz on. The nodal model
-therefore carries the rail, the shunt's gate node and the baseline diode. With the
-rail, the detector zero moves up to 35 to 40 MHz, and a complex pair of
-zeros appears at 6 to 13 MHz, followed by the rail's own complex pole
-pair at 14 to 21 MHz.
+a shunt loop and an 8 pF capacitor. The refill mirror xrail_refill gives
+back to the rail the current that M18 draws past the offset. At low
+frequency the rail's conductance (shunt loop included, M18 and the refill
+left out) is 86 to 139 uS, and the capacitor takes over from 1.7 to 2.8
+MHz on. At the detector loop's crossing the rail is therefore close to
+held. The nodal model carries the rail, the shunt's gate node, the
+baseline diode and the refill. With the rail, the detector zero lies
+within 4 % of the held model's, at -38.7 to -47.0 MHz, and no complex
+pair of zeros or poles with a damping below 0.95 lies under it.
 
-The zeros below come from the schematic. The device values were taken by
-``make fda-values`` (benches/fda_values.sp at every corner at -40, 27 and
-85 C), and scripts/detector_loop.py solved the zeros from them and
-printed them as its zero table. Zeros are given as s/2 pi, negative in
-the left half plane. "Derived" is the formula above. "Two-node" is the
-nodal model of the gate and the output with the same lumped values, which
-adds Cgd and the output conductance. "Held" is the full nodal model with
+Zeros are given as s/2 pi, negative in the left half plane. "Derived" is
+the formula above. "Two-node" is the nodal model of the gate and the
+output with the same lumped values, which adds Cgd, the output
+conductance and the divider with Cff. "Held" is the full nodal model with
 M18's source held, and "with the rail" the full model as drawn. The
 script stops if the derived zeros differ from the two-node model's by
 more than 2 % or from the held model's by more than 20 %, or lie in the
 other half plane. The held model differs from the derivation by the
-poles of d18 and of the injection mirror, both near 200 MHz, which raise
-the detector zero by 8 to 14 %. Without their capacitances the held
-model's zero lies within 1 % of the derived one.
+poles of d18 and of the injection mirror, which raise the detector zero
+by 10 to 21 %. Without their capacitances the held model's zero lies
+within 0.2 % of the derived one.
 
-.. list-table:: Zeros at the output node (schematic, ``make fda-values`` and scripts/detector_loop.py)
+.. list-table:: Zeros at the output node (schematic, benches/fda_values.sp and scripts/detector_loop.py)
    :header-rows: 1
 
    * - Quantity
@@ -733,66 +754,60 @@ model's zero lies within 1 % of the derived one.
      - slow_cold, -40 C
      - fast_hot, 85 C
    * - G_d / G_i (mS)
-     - 2.06 / 2.83
-     - 1.84 / 2.87
-     - 2.06 / 2.71
+     - 2.81 / 2.90
+     - 2.58 / 2.98
+     - 2.80 / 2.76
    * - G_d/(2 pi Cc) (MHz)
-     - 32.7
-     - 29.3
-     - 32.8
+     - 44.7
+     - 41.0
+     - 44.6
    * - detector zero z_d/2 pi, derived (MHz)
-     - -27.5
-     - -25.1
-     - -27.6
+     - -37.0
+     - -34.3
+     - -37.1
    * - detector zero, two-node model (MHz)
-     - -27.5
-     - -25.1
-     - -27.6
+     - -37.1
+     - -34.3
+     - -37.2
    * - detector zero, M18's source held (MHz)
-     - -30.7
-     - -27.2
-     - -31.3
+     - -43.1
+     - -39.0
+     - -44.9
    * - detector zero, with the rail (MHz)
-     - -38.5
-     - -36.6
-     - -38.2
-   * - complex zero pair with the rail, magnitude (MHz) and damping
-     - 10.0, 0.74
-     - 6.4, 0.88
-     - 12.8, 0.67
-   * - rail's pole pair, magnitude (MHz) and damping
-     - 17.1, 0.77
-     - 13.9, 0.86
-     - 19.4, 0.70
+     - -43.0
+     - -38.7
+     - -44.4
    * - gmp/(2 pi (Cc + Cgd)), right half plane, derived and every model (MHz)
-     - 287
-     - 328
-     - 271
+     - 263
+     - 288
+     - 254
    * - gmp/(2 pi Cgd), right half plane (GHz)
-     - 11.0
-     - 12.8
-     - 10.0
+     - 10.1
+     - 11.3
+     - 9.4
 
-Over all nine runs the derived detector zero lies at -24.8 to -29.0 MHz,
-the held model's at -27.2 to -32.3 MHz and the right-half-plane zero of
-Cc and Cgd at 270 to 328 MHz. The zero of Cgd alone lies far above every
+Over all nine runs the derived detector zero lies at -34.1 to -38.7 MHz,
+the held model's at -38.0 to -46.2 MHz and the right-half-plane zero of
+Cc and Cgd at 250 to 294 MHz. The zero of Cgd alone lies far above every
 pole of interest. The zero of Cc and Cgd together lies about ten times
 above the detector loop's crossing and costs it a few degrees. The
-detector zero lies near the crossing and supplies the phase lead of the
-detector's path. r20 forms the gate pole with C_g and places no zero.
+detector zero lies near twice the crossing, where it gives the detector's
+path about 28 deg of phase lead at typical, 27 C. r20 forms
+the gate pole with C_g and places no zero.
 
 Loop gain and margin
 ~~~~~~~~~~~~~~~~~~~~
 
 scripts/detector_loop.py builds the nodal model of vout, the drain side of
 the pass device, the gate, fb, sp, d18, the injection mirror node, the
-overshoot detector's gate, the dip detector's rail, the shunt's gate and
-the baseline diode's node from these values. It opens the model at vout
-with the same two-run probe as the loop bench (pass drain and injection
-on one side, the divider, Cc, Cf, Cr and the load on the other) and uses
-the loop bench's own combination and margin code. "Without the detector"
-keeps the same operating point and sets the detector's signal
-transconductances and its output conductances to zero, as they are at
+overshoot detector's gate, the dip detector's rail, the shunt's gate, the
+baseline diode's node and the follower's gate and bias node from these
+values. It opens the model at vout with the same two-run probe as the
+loop bench (pass drain and injection on one side, the divider with Cff,
+Cc, Cf, Cr and the load on the other) and uses the loop bench's own
+combination and margin code. "Without the detector" keeps the same
+operating point and sets the detector's signal transconductances, the
+refill and the detector's output conductances to zero, as they are at
 rest. The closed-loop poles are taken from the same model with vout
 joined.
 
@@ -801,7 +816,7 @@ vout, Cf, d18, gate), so the open-loop phase climbs through 180 deg
 instead of falling. The margin is read modulo 360 deg, and the
 closed-loop poles agree with it.
 
-.. list-table:: Output node at the bottom of the dip (``make detector-loop``)
+.. list-table:: Output node at the bottom of the dip (schematic, scripts/detector_loop.py)
    :header-rows: 1
 
    * - Corner
@@ -809,21 +824,25 @@ closed-loop poles agree with it.
      - closed-loop pair, damping
      - without detector: crossing, margin
    * - typical, 27 C
-     - 22.5 MHz, 29.4 deg
-     - 20.8 MHz, 0.27
-     - 11.1 MHz, 91 deg
+     - 22.7 MHz, 24.3 deg
+     - 21.5 MHz, 0.22
+     - 10.7 MHz, 91 deg
    * - slow_cold, -40 C
-     - 23.4 MHz, 32.1 deg
-     - 21.4 MHz, 0.29
-     - 12.0 MHz, 92 deg
+     - 23.5 MHz, 29.9 deg
+     - 21.9 MHz, 0.27
+     - 11.7 MHz, 92 deg
    * - fast_hot, 85 C
-     - 20.8 MHz, 27.3 deg
-     - 19.4 MHz, 0.25
-     - 9.8 MHz, 91 deg
+     - 22.1 MHz, 22.6 deg
+     - 21.0 MHz, 0.20
+     - 10.4 MHz, 91 deg
 
 Without the detector the output node is held by the Miller loop alone,
 gmp Cc / (2 pi C_g C_L), about 11 MHz with a single-pole phase. The
-detector doubles the crossing and brings the margin down to 27 to 32 deg.
+detector doubles the crossing and brings the margin down to 23 to 30 deg
+over the nine runs. The rail is close to held at the crossing, so the
+margin is near the held model's. At typical, 27 C the margin is 24.3 deg
+as drawn, 23.3 deg with M18's source held and 30.6 deg with the refill
+taken out of the model.
 
 Ringing: prediction and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -833,11 +852,12 @@ PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), and its response
 to an edge swings back after the first peak by exp(-pi zeta / sqrt(1 -
 zeta^2)) of that peak. This is the ratio that the step bench reports
 (largest opposite excursion after the first dip, over the dip, both from
-the final value). The measured ratios come from
-``signoff sim signoff/colza_rail.toml step --corner typical --samples 0``
-with colza_ea and colza_fda extracted and the other blocks as schematic.
+the final value). The measured ratios come from the step bench on the
+schematic at its nominal points (``signoff sim --schematic
+signoff/colza_rail.toml step --corner C -j 2``, the mismatch samples
+left out), the same netlist as the device values.
 
-.. list-table:: Ring ratio after the 0.1 to 20 mA edge
+.. list-table:: Ring ratio after the 0.1 to 20 mA edge (schematic)
    :header-rows: 1
 
    * - Corner
@@ -846,51 +866,57 @@ with colza_ea and colza_fda extracted and the other blocks as schematic.
      - predicted ratio
      - measured ratio (step)
    * - typical, -40 C
-     - 31.5
-     - 0.28
-     - 0.40
-     - 0.000
-   * - typical, 27 C
-     - 29.4
-     - 0.26
-     - 0.43
-     - 0.000
-   * - typical, 85 C
-     - 28.4
+     - 28.1
      - 0.25
      - 0.44
-     - 0.008
+     - 0.000
+   * - typical, 27 C
+     - 24.3
+     - 0.22
+     - 0.50
+     - 0.000
+   * - typical, 85 C
+     - 23.8
+     - 0.21
+     - 0.51
+     - 0.000
    * - slow_cold, -40 C
-     - 32.1
-     - 0.29
-     - 0.39
-     - not run
+     - 29.9
+     - 0.27
+     - 0.42
+     - 0.000
+   * - slow_cold, 85 C
+     - 25.8
+     - 0.23
+     - 0.48
+     - 0.000
+   * - fast_hot, -40 C
+     - 26.0
+     - 0.23
+     - 0.47
+     - 0.000
    * - fast_hot, 85 C
-     - 27.3
-     - 0.24
-     - 0.46
-     - not run
+     - 22.6
+     - 0.20
+     - 0.53
+     - 0.052
 
-The linearised analysis predicts a ratio near 0.4 and the step shows
-almost none, so the two disagree by far more than the spread of the
-values. The reason is that the detector is class B and far from linear.
-Its small-signal gain is taken at the peak of the dip, where M18 carries
-about four times its rest current and the exponential detector's gm is
-at its highest. As soon as vout turns upward, sp follows it and M18's
-current falls back towards the 3 uA offset (a 15 mV dead zone), so the
-gate pull-down and the injection fade and then stop. The loop that the
-linear model describes is open again before the swing back above the
+The linearised analysis predicts 0.42 to 0.53 and the step shows at most
+0.052 (fast_hot, 85 C), so the two disagree by far more than the spread
+of the values. The reason is that the detector is class B and far from
+linear. Its small-signal gain is taken at the peak of the dip, where M18
+carries about four times its rest current and the exponential detector's
+gm is at its highest. As soon as vout turns upward, sp follows it and
+M18's current falls back towards the 3 uA offset (a 15 mV dead zone), so
+the gate pull-down and the injection fade and then stop. The loop that
+the linear model describes is open again before the swing back above the
 final value can start. The internal nodes (d18, sp) were not plotted for
 this section, so the timing of that turn-off is inferred from the
-circuit and not measured. The recovery is left to the main loop, whose margin is 60 to 84 deg at the fb break (loop
-bench, typical, 27 C). The analysis therefore describes only the first
-quarter cycle of the dip, and the step bench, not this margin, is the
-measure of the detector loop's damping.
+circuit and not measured. The recovery is left to the main loop. The
+analysis therefore describes only the first quarter cycle of the dip,
+and the step bench, not this margin, is the measure of the detector
+loop's damping.
 
-Two further differences are known. The device values are from the
-schematic, while the step runs on the extracted blocks, where d18 and sp
-carry about 46 and 44 fF of wiring (the design notes) and the d18 pole
-falls from about 240 MHz to about 130 MHz. The release edge (0.07 to 0.09
-measured) is set by the overshoot detector and the rise replica, which
-this analysis does not model. A 20 MHz component in the step waveform has
-not been looked for.
+The release edge (0.028 to 0.043 measured) is set by the overshoot
+detector and the rise replica, which this analysis does not model. A 20
+MHz component in the step waveform has not been looked for.

@@ -175,7 +175,10 @@ benches/fda_values.sp on the schematic (the deck reads device parameters
 by instance name) and reads each value at the bottom of the dip after the
 0.1 to 20 mA edge. r20 is the output resistance of the gate pull-down
 xm20, and the gate-drain capacitance of the pass device is its intrinsic
-part plus its overlap.
+part plus its overlap. The figures below come from the schematic, from
+that deck at the typical, slow_cold and fast_hot corners at -40, 27 and
+85 C (``signoff sim --schematic signoff/sweeps/colza_values.toml
+fda_values --corner C -j 2``, as ``make fda-values`` runs it).
 
 .. list-table::
    :header-rows: 1
@@ -190,51 +193,52 @@ part plus its overlap.
      - gm/(2 pi Cgd) (GHz)
      - gm/(2 pi (Cc + Cgd)) (MHz)
    * - typical, -40 C
-     - 42.9
-     - 228
-     - 1127
-     - 36.7
-     - 18.4
-     - 0.268 / 1.86
-     - 10.9
-     - 285
+     - 41.1
+     - 189
+     - 1249
+     - 33.7
+     - 19.0
+     - 0.268 / 1.88
+     - 11.2
+     - 294
    * - typical, 85 C
-     - 47.5
-     - 179
-     - 966
-     - 41.3
-     - 16.4
+     - 46.0
+     - 155
+     - 1112
+     - 36.8
+     - 16.1
      - 0.268 / 1.74
-     - 9.7
-     - 254
+     - 9.6
+     - 250
    * - slow_cold, 85 C
-     - 52.3
-     - 177
-     - 946
-     - 37.2
-     - 16.9
-     - 0.263 / 1.73
-     - 10.3
-     - 262
-   * - fast_hot, -40 C
-     - 38.3
-     - 228
-     - 1146
-     - 37.8
-     - 17.6
-     - 0.278 / 1.90
+     - 49.9
+     - 152
+     - 1092
+     - 33.9
+     - 16.6
+     - 0.263 / 1.72
      - 10.1
-     - 273
+     - 258
+   * - fast_hot, -40 C
+     - 37.1
+     - 191
+     - 1272
+     - 34.4
+     - 18.1
+     - 0.278 / 1.91
+     - 10.3
+     - 280
 
-At rest gm18 is 40 to 61 uS. The detector zero of the output node lies
-near G_d/Cc, not at 1/(r20 Cf), because Cf and r20 share no node in this
-circuit. With the local rail of M18, on the schematic (``make fda-values``
-and scripts/detector_loop.py), the derived zero lies at -24.8 to -29.0 MHz,
-G_d is 1.8 to 2.2 mS at the bottom of the dip and below 0.01 uS at rest,
-where xmoffn holds the mirror off. The gate-drain zero of
-the pass device alone lies near 10 GHz, so the right-half-plane zero that
-matters is the one of Cc and Cgd together, at 240 to 300 MHz. These values
-come from the schematic, not from the extracted layout.
+At rest gm18 is 38 to 53 uS. The follower xfloor then carries about 1 uA
+into d18 and holds it just under the mirror's conduction, so its source
+conductance (17 to 21 uS) sets d18 and gm19 is 11 to 29 nS. The detector
+zero of the output node lies near G_d/Cc, not at 1/(r20 Cf), because Cf
+and r20 share no node in this circuit. The derived zero lies at -34.1 to
+-38.7 MHz (scripts/detector_loop.py on the same runs). G_d is 2.49 to
+2.96 mS at the bottom of the dip and 0.54 to 1.93 uS at rest, where the
+follower loads d18 and xmoffn holds the mirror off. The gate-drain zero
+of the pass device alone lies near 10 GHz, so the right-half-plane zero
+that matters is the one of Cc and Cgd together, at 250 to 294 MHz.
 
 Disable slowed by the drawn wiring
 ----------------------------------

@@ -24,14 +24,17 @@ datasheet-plots: gds
 		"startup bench under 20 mA, each corner at its own temperature, $(SIGNOFF_LAYOUT) (make datasheet-plots, $(CURVES).startup)" \
 		$(STARTUP_RUNS)
 
-# device values on the schematic at every corner and temperature, ring ratios from
-# the step at typical with the drawn blocks
+# device values and ring ratios, both from the schematic at every corner and temperature
 VALUES_ARGUMENTS := $(foreach corner,$(CURVE_CORNERS),$(foreach temp,-40 27 85,\
 	--run $(corner)_$(temp) build/sweeps/values.$(corner)/spec/fda_values/$(corner)_temp_$(temp)))
-STEP_ARGUMENTS := --step typical_27 $(CURVES).step/spec/step/typical \
-	$(foreach temp,-40 85,--step typical_$(temp) $(CURVES).step/spec/step/typical_temp_$(temp))
+STEP_ARGUMENTS := --step typical_27 $(CURVES).step.typical/spec/step/typical \
+	$(foreach corner,$(CURVE_CORNERS),$(foreach temp,-40 85,\
+	--step $(corner)_$(temp) $(CURVES).step.$(corner)/spec/step/$(corner)_temp_$(temp)))
 
 # reruns fda-values only when the deck, its configuration or a cell is newer than its log
-detector-loop: $(VALUES_LOG) gds
-	signoff sim $(CONFIG) step --corner typical --samples 0 -j $(SIM_JOBS) --out $(CURVES).step
+detector-loop: $(VALUES_LOG)
+	for corner in $(CURVE_CORNERS); do \
+		signoff sim --schematic $(CONFIG) step --corner $$corner --samples 0 -j $(SIM_JOBS) \
+			--out $(CURVES).step.$$corner || exit 1; \
+	done
 	$(PYTHON) scripts/detector_loop.py $(VALUES_ARGUMENTS) $(STEP_ARGUMENTS) | tee build/sweeps/detector_loop.log

@@ -23,9 +23,10 @@ from loopgain import MeasurementError, loop_gain, phase_margin  # noqa: E402
 import output_zeros  # noqa: E402
 
 # nominal passives that the deck does not report
-DIVIDER_HALF = 24e3
-DETECTOR_BIAS = 1.5e6
-WIRING = {"gate": 60e-15, "fb": 5e-15, "drive": 150e-15}
+DIVIDER_HALF = output_zeros.DIVIDER_HALF
+SENSE_BIAS = 1e6
+RELEASE_BIAS = 1.5e6
+WIRING = {"gate": 60e-15, "fb": output_zeros.FB_WIRING, "drive": 150e-15}
 
 DEVICE_VALUES = [
     "gmp_dip", "gdsp_dip", "cgs_dip", "cgsol_dip", "cgd_dip", "cgdol_dip", "cjdp_dip",
@@ -44,11 +45,22 @@ DEVICE_VALUES = [
     "gm_shunt_dip", "gds_shunt_dip", "cg_shunt_dip", "cjd_shunt_dip",
     "gm_baseline_dip", "gds_baseline_dip", "cg_baseline_dip", "cjd_baseline_dip",
     "gds_baseline_feed_dip", "cjd_baseline_feed_dip",
+    "gm_floor_dip", "gmb_floor_dip", "gds_floor_dip", "cg_floor_dip", "cgs_floor_dip", "cjs_floor_dip",
+    "gds_floor_feed_dip", "cjd_floor_feed_dip",
+    "gm_floor_top_dip", "gmb_floor_top_dip", "gds_floor_top_dip", "cg_floor_top_dip", "cjd_floor_top_dip",
+    "cjs_floor_top_dip", "gm_floor_bottom_dip", "gds_floor_bottom_dip", "cg_floor_bottom_dip", "cjd_floor_bottom_dip",
+    "gm_refill_dip", "gds_refill_dip", "cg_refill_dip", "cjd_refill_dip",
+    "g_preset_dip", "c_preset_dip", "cg_fb_dip",
 ]
-SUMMARY_VALUES = ["t_dip_ns", "cf_pf", "cc_pf", "cl_pf", "c_rail_pf"]
-ZERO_VALUES = [name for name in output_zeros.INPUTS if name not in SUMMARY_VALUES] + ["gd_rest_us", "g_rail_us"]
+SUMMARY_VALUES = ["t_dip_ns", "cf_pf", "cr_pf", "cc_pf", "cff_pf", "cl_pf", "c_rail_pf"]
+REST_VALUES = ["gd_rest_us", "gm19_rest_us", "g_floor_rest_us", "g_rail_us"]
+ZERO_VALUES = [name for name in output_zeros.INPUTS if name not in SUMMARY_VALUES] + REST_VALUES
 
-NODES = ["vout", "drive", "gate", "fb", "sp", "d18", "dinj", "sn", "rail", "shunt_gate", "bd"]
+NODES = ["vout", "drive", "gate", "fb", "sp", "d18", "dinj", "sn", "rail", "shunt_gate", "bd",
+         "floor_gate", "floor_mid"]
+
+# a complex pair more damped than this is a split double root, not a resonance
+RESONANT = 0.95
 
 # ties the detector's rail to ground for the model that the derivation assumes
 HELD_RAIL = 1e3
@@ -98,7 +110,8 @@ def node_values(values):
         "cl": v["cl"],
         "cc": v["cc"],
         "cf": v["cf"],
-        "cr": v["cf"],
+        "cr": v["cr"],
+        "cff": v["cff"],
         "gmp": v["gmp_dip"],
         "gdsp": v["gdsp_dip"],
         "cgs": v["cgs_dip"] + v["cgsol_dip"],
@@ -108,26 +121,38 @@ def node_values(values):
         "c_gate": (v["cjd_out_p_dip"] + v["cjd_out_n_dip"] + v["cjd_up_dip"] + v["cjd_down_dip"]
                    + v["cjd20_dip"] + v["cjd23_dip"] + v["cg_limit_dip"] + v["cg_replica_dip"]
                    + WIRING["gate"]),
-        "c_fb": WIRING["fb"],
+        "c_fb": v["cg_fb_dip"] + WIRING["fb"],
         "gm_detector": v["gm_detector_dip"],
-        "c_sense": v["c_sense_dip"],
+        "c_sense": v["c_sense_dip"] + v["c_preset_dip"],
+        "g_sense": v["g_preset_dip"],
         "gds_detector": v["gds_detector_dip"],
         "g_d18": v["gm19_dip"] + v["gds19_dip"] + v["gdsoff_dip"],
         "c_d18": (v["cg19_dip"] + v["cg20_dip"] + v["cg24_dip"]
-                  + v["cjd_detector_dip"] + v["cjd19_dip"] + v["cjdoff_dip"]),
+                  + v["cjd_detector_dip"] + v["cjd19_dip"] + v["cjdoff_dip"] + v["cjs_floor_dip"]),
+        "gm_floor": v["gm_floor_dip"],
+        "g_floor": v["gm_floor_dip"] + v["gmb_floor_dip"] + v["gds_floor_dip"],
+        "c_floor": v["cgs_floor_dip"],
+        "g_floor_gate": v["gds_floor_feed_dip"],
+        "c_floor_gate": (v["cg_floor_dip"] - v["cgs_floor_dip"] + v["cg_floor_top_dip"] + v["cjd_floor_top_dip"]
+                         + v["cjd_floor_feed_dip"]),
+        "g_floor_top": v["gm_floor_top_dip"] + v["gds_floor_top_dip"],
+        "gmb_floor_top": v["gmb_floor_top_dip"],
+        "g_floor_mid": v["gm_floor_bottom_dip"] + v["gds_floor_bottom_dip"],
+        "c_floor_mid": v["cjs_floor_top_dip"] + v["cg_floor_bottom_dip"] + v["cjd_floor_bottom_dip"],
         "gm20": v["gm20_dip"],
         "gds20": v["gds20_dip"],
         "gds23": v["gds23_dip"],
         "gm24": v["gm24_dip"],
         "g_dinj": v["gm25_dip"] + v["gds25_dip"] + v["gds24_dip"],
-        "c_dinj": v["cg25_dip"] + v["cg26_dip"] + v["cjd24_dip"] + v["cjd25_dip"],
+        "c_dinj": v["cg25_dip"] + v["cg26_dip"] + v["cg_refill_dip"] + v["cjd24_dip"] + v["cjd25_dip"],
         "gm26": v["gm26_dip"],
         "gds26": v["gds26_dip"],
         "c_sn": v["cg21_dip"],
         "gm_fb": v["gm_fb_dip"],
         "gm_ref": v["gm_ref_dip"],
-        "g_rail": v["gds_rail_feed_dip"] + v["gds_shunt_dip"],
-        "c_rail": v["c_rail"] + v["cjd_rail_feed_dip"] + v["cjd_shunt_dip"],
+        "g_rail": v["gds_rail_feed_dip"] + v["gds_shunt_dip"] + v["gds_refill_dip"],
+        "c_rail": v["c_rail"] + v["cjd_rail_feed_dip"] + v["cjd_shunt_dip"] + v["cjd_refill_dip"],
+        "gm_refill": v["gm_refill_dip"],
         "gm_rail_sense": v["gm_rail_sense_dip"],
         "gds_rail_sense": v["gds_rail_sense_dip"],
         "g_shunt_gate": v["gm_shunt_diode_dip"] + v["gds_shunt_diode_dip"],
@@ -144,7 +169,7 @@ def node_values(values):
 def without_detector(elements):
     """The detector at rest: class B, so it carries no signal and its outputs are off."""
     quiet = dict(elements)
-    for name in ("gm_detector", "gm20", "gds20", "gm24", "gm26", "gds26", "gds23"):
+    for name in ("gm_detector", "gm20", "gds20", "gm24", "gm26", "gds26", "gds23", "gm_refill"):
         quiet[name] = 0.0
     return quiet
 
@@ -185,6 +210,7 @@ def matrices(e):
     admittance(c, "vout", "sn", e["cr"])
     admittance(g, "vout", "fb", 1 / DIVIDER_HALF)
     admittance(g, "fb", None, 1 / DIVIDER_HALF)
+    admittance(c, "vout", "fb", e["cff"])
     admittance(c, "fb", None, e["c_fb"])
 
     # pass device and injection
@@ -200,7 +226,8 @@ def matrices(e):
     admittance(g, "gate", None, e["g_gate"] + e["gds20"] + e["gds23"])
 
     # dip detector on its rail, and its mirrors
-    admittance(g, "sp", "bd", 1 / DETECTOR_BIAS)
+    admittance(g, "sp", "bd", 1 / SENSE_BIAS)
+    admittance(g, "sp", None, e["g_sense"])
     admittance(c, "sp", None, e["c_sense"])
     source("d18", "sp", -e["gm_detector"])
     source("d18", "rail", e["gm_detector"])
@@ -215,6 +242,18 @@ def matrices(e):
     admittance(c, "dinj", None, e["c_dinj"])
     source("drive", "dinj", -e["gm26"])
 
+    # follower holding d18 from its diode stack
+    admittance(g, "d18", None, e["g_floor"])
+    source("d18", "floor_gate", e["gm_floor"])
+    admittance(c, "d18", "floor_gate", e["c_floor"])
+    admittance(g, "floor_gate", None, e["g_floor_gate"])
+    admittance(c, "floor_gate", None, e["c_floor_gate"])
+    admittance(g, "floor_gate", "floor_mid", e["g_floor_top"])
+    source("floor_gate", "floor_mid", e["gmb_floor_top"])
+    source("floor_mid", "floor_mid", -e["gmb_floor_top"])
+    admittance(g, "floor_mid", None, e["g_floor_mid"])
+    admittance(c, "floor_mid", None, e["c_floor_mid"])
+
     # the rail's shunt loop and the baseline diode on it
     admittance(g, "rail", None, e["g_rail"] + e["g_held"])
     admittance(c, "rail", None, e["c_rail"])
@@ -224,12 +263,13 @@ def matrices(e):
     admittance(g, "shunt_gate", None, e["g_shunt_gate"])
     admittance(c, "shunt_gate", None, e["c_shunt_gate"])
     source("rail", "shunt_gate", -e["gm_shunt"])
+    source("rail", "dinj", -e["gm_refill"])
     admittance(g, "rail", "bd", e["g_baseline"])
     admittance(g, "bd", None, e["g_bd"])
     admittance(c, "bd", None, e["c_bd"])
 
     # overshoot detector's gate, off during the dip
-    admittance(g, "sn", None, 1 / DETECTOR_BIAS)
+    admittance(g, "sn", None, 1 / RELEASE_BIAS)
     admittance(c, "sn", None, e["c_sn"])
     return g, c
 
@@ -312,22 +352,26 @@ def ring_ratio(zeta):
 def rail_figures(g, c, places, derived):
     """Zeros and poles at the output with the rail as drawn, in MHz.
 
-    The held model's detector zero becomes a real zero near it and, with the rail's
-    capacitor and shunt loop, a complex pair of zeros below it that the rail's own
-    pole pair follows.
+    The detector zero is the left-half-plane zero nearest the held model's. It may come as
+    a close pair that the solver splits off the real axis, so its magnitude is taken. A
+    resonant pair (damping below 0.95) under the held model's zero, of the zeros or of the
+    poles, is the rail's own and is reported when present.
     """
     gate, sense, drive = places
     zeros = output_zeros.loop_zeros(g, c, sense, drive) / (2 * math.pi * 1e6)
     keep = [k for k in range(g.shape[0]) if k != sense]
     poles = output_zeros.pencil_zeros(g[np.ix_(keep, keep)], c[np.ix_(keep, keep)]) / (2 * math.pi * 1e6)
-    real = output_zeros.nearest_real(zeros, derived["detector_zero_derived_mhz"], side=-1)
+    held = derived["detector_zero_full_mhz"]
+    left = [z for z in zeros if z.real < 0]
     miller = output_zeros.nearest_real(output_zeros.gate_zeros(g, c, gate, sense, drive) / (2 * math.pi * 1e6),
                                        derived["miller_zero_derived_mhz"], side=1)
-    if real is None or miller is None:
+    if not left or miller is None:
         raise MeasurementError("the model with the rail lacks the detector or the Miller zero")
-    figures = {"rail_detector_zero_mhz": real, "rail_miller_zero_mhz": miller}
+    nearest = min(left, key=lambda z: abs(math.log(abs(z) / abs(held))))
+    figures = {"rail_detector_zero_mhz": -abs(nearest), "rail_miller_zero_mhz": miller}
     for kind, roots in (("zero", zeros), ("pole", poles)):
-        pairs = sorted((z for z in roots if z.imag > 1e-6 * abs(z) and z.real < 0 and abs(z) > 1), key=abs)
+        pairs = sorted((z for z in roots if z.imag > 1e-6 * abs(z) and z.real < 0
+                        and 1 < abs(z) < abs(held) and -z.real / abs(z) < RESONANT), key=abs)
         if pairs:
             figures[f"rail_{kind}_pair_mhz"] = abs(pairs[0])
             figures[f"rail_{kind}_pair_damping"] = -pairs[0].real / abs(pairs[0])
@@ -346,6 +390,8 @@ def analyse(values):
     figures.update(rail_figures(g, c, places, figures))
     figures["g_rail_us"] = values["g_rail_us"]
     figures["g_d_rest_us"] = values["gd_rest_us"]
+    figures["gm19_rest_us"] = values["gm19_rest_us"]
+    figures["g_floor_rest_us"] = values["g_floor_rest_us"]
 
     if elements["gds20"] <= 0:
         raise MeasurementError("r20 is not positive")

@@ -15,10 +15,14 @@ INPUTS = {
     "cl_pf": ("c_l", 1e-12),
     "g_gate_us": ("g_gate", 1e-6),
     "g_out_us": ("g_out", 1e-6),
+    "gm_ea_us": ("g_ea", 1e-6),
+    "cff_pf": ("cff", 1e-12),
+    "cg_fb_pf": ("c_fb", 1e-12),
 }
 
-# the divider from vout, 2 x 24 kOhm, is a resistor and not a device value of the deck
-DIVIDER = 48e3
+# the divider's halves, 24 kOhm each, and the wiring estimate on fb are not device values of the deck
+DIVIDER_HALF = 24e3
+FB_WIRING = 5e-15
 
 # pencils are solved in p = s/SCALE, which keeps their entries near the conductances
 SCALE = 2 * math.pi * 1e8
@@ -29,21 +33,21 @@ INFINITE = 1e5
 # derived zeros against the two-node model, which differs from the derivation by Cgd alone
 AGREEMENT = 0.02
 
-# against a fuller model, whose d18 and injection mirror poles (near 200 MHz) the
-# derivation leaves out; they raise the detector zero by about 10 %
+# against a fuller model, whose d18 and injection mirror poles (150 to 210 MHz) the
+# derivation leaves out; they raise the detector zero by 10 to 21 %
 FULL_AGREEMENT = 0.2
 
-NODES = ["gate", "vout", "drive"]
+NODES = ["gate", "vout", "drive", "fb"]
 
 
 def elements(values):
     """The output node's elements in SI units, from the deck's figures."""
     e = {name: values[figure] * scale for figure, (name, scale) in INPUTS.items()}
-    e["g_out"] += 1 / DIVIDER
+    e["c_fb"] += FB_WIRING
     for name in ("g_d", "gmp", "cgd", "cc", "c_l"):
         if e[name] <= 0:
             raise MeasurementError(f"{name} is not positive ({e[name]:.3g})")
-    for name in ("g_i", "g_gate"):
+    for name in ("g_i", "g_gate", "g_ea", "cff"):
         if e[name] < 0:
             raise MeasurementError(f"{name} is negative ({e[name]:.3g})")
     if e["c_g"] < e["cc"] + e["cgd"]:
@@ -54,12 +58,14 @@ def elements(values):
 def derived_zeros(e):
     """Zeros of the derivation in rad/s, negative in the left half plane.
 
-    The detector zero is the root of gmp G_d + G_i g_gate + s (gmp Cc + G_i C_g), the loop
-    opened at the output with Cgd left out. The Miller zero belongs to the gate-to-output
-    transfer with the output closed.
+    The detector zero is the root of gmp G + G_i g_gate + s (gmp Cc + G_i C_g), the loop
+    opened at the output with Cgd left out. G is G_d with the amplifier's transconductance
+    added, which Cff brings in from the whole of vout well above the divider's pole. The
+    Miller zero belongs to the gate-to-output transfer with the output closed.
     """
+    g = e["g_d"] + e["g_ea"] * e["cff"] / (e["cff"] + e["c_fb"])
     return {
-        "detector": -(e["gmp"] * e["g_d"] + e["g_i"] * e["g_gate"]) / (e["gmp"] * e["cc"] + e["g_i"] * e["c_g"]),
+        "detector": -(e["gmp"] * g + e["g_i"] * e["g_gate"]) / (e["gmp"] * e["cc"] + e["g_i"] * e["c_g"]),
         "detector_approx": -e["g_d"] / e["cc"],
         "miller": e["gmp"] / (e["cc"] + e["cgd"]),
     }
@@ -68,7 +74,8 @@ def derived_zeros(e):
 def two_node(e):
     """Nodal G and C of the gate and the output; drive holds the pass drain and the injection.
 
-    Each dependent source is written as the current that it pushes into its node.
+    fb hangs on vout, so the divider loads the output and Cff reaches the amplifier. Each
+    dependent source is written as the current that it pushes into its node.
     """
     index = {name: k for k, name in enumerate(NODES)}
     g = np.zeros((len(NODES), len(NODES)))
@@ -96,8 +103,15 @@ def two_node(e):
     admittance(c, "drive", None, e["c_l"])
     admittance(g, "drive", None, e["g_out"])
 
-    # pass device, gate pull-down and injection
+    # divider and feed-forward
+    admittance(g, "vout", "fb", 1 / DIVIDER_HALF)
+    admittance(g, "fb", None, 1 / DIVIDER_HALF)
+    admittance(c, "vout", "fb", e["cff"])
+    admittance(c, "fb", None, e["c_fb"])
+
+    # pass device, amplifier, gate pull-down and injection
     source("drive", "gate", -e["gmp"])
+    source("gate", "fb", e["g_ea"])
     source("gate", "vout", e["g_d"])
     source("drive", "vout", -e["g_i"])
     return g, c

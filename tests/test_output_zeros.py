@@ -17,12 +17,18 @@ G_D = 2e-3
 GMP = 20e-3
 CC = 10e-12
 CGD = 0.5e-12
+CFF = 4e-12
+C_FB = 0.2e-12
+
+# the divider's own pole, which the loop's numerator carries while the amplifier is left out
+FB_POLE = -2 / (output_zeros.DIVIDER_HALF * (CFF + C_FB + output_zeros.FB_WIRING))
 
 
 def known_values(**changes):
-    """No injection and no gate conductance: the loop's zeros are -G_d/Cc and +gmp/Cgd exactly."""
+    """No injection, amplifier or gate conductance: the loop's zeros are -G_d/Cc and +gmp/Cgd exactly."""
     values = {"gd_ms": 1e3 * G_D, "gi_ms": 0.0, "gmp_dip_ms": 1e3 * GMP, "cgd_pass_pf": 1e12 * CGD,
-              "cc_pf": 1e12 * CC, "cg_pf": 12.0, "cl_pf": 200.0, "g_gate_us": 0.0, "g_out_us": 100.0}
+              "cc_pf": 1e12 * CC, "cg_pf": 12.0, "cl_pf": 200.0, "g_gate_us": 0.0, "g_out_us": 100.0,
+              "gm_ea_us": 0.0, "cff_pf": 1e12 * CFF, "cg_fb_pf": 1e12 * C_FB}
     values.update(changes)
     return values
 
@@ -38,8 +44,8 @@ def two_node_zeros(values):
 
 def test_known_zeros_of_the_nodal_model():
     loop, gate_path = two_node_zeros(known_values())
-    assert loop == pytest.approx([-G_D / CC, GMP / CGD], rel=1e-6)
-    assert gate_path == pytest.approx([GMP / (CC + CGD)], rel=1e-6)
+    assert loop == pytest.approx([-G_D / CC, FB_POLE, GMP / CGD], rel=1e-6)
+    assert sorted(gate_path) == pytest.approx([FB_POLE, GMP / (CC + CGD)], rel=1e-6)
 
 
 def test_known_zeros_side_by_side():
@@ -66,12 +72,41 @@ def test_injection_lowers_the_detector_zero():
     assert figures["detector_zero_approx_mhz"] / figures["detector_zero_nodal_mhz"] == pytest.approx(1.24, rel=1e-3)
 
 
+def test_amplifier_through_cff_adds_to_g_d():
+    # 1 mS from fb into the gate; Cff hands it the whole of vout above the divider's pole
+    figures = output_zeros.compare(known_values(gm_ea_us=1000.0))
+    share = CFF / (CFF + C_FB + output_zeros.FB_WIRING)
+    expected = -(G_D + 1e-3 * share) / CC / (2 * math.pi * 1e6)
+    assert figures["detector_zero_derived_mhz"] == pytest.approx(expected, rel=1e-9)
+    assert figures["detector_zero_nodal_mhz"] == pytest.approx(expected, rel=0.02)
+    assert figures["detector_zero_approx_mhz"] == pytest.approx(-G_D / CC / (2 * math.pi * 1e6), rel=1e-9)
+
+
+def test_amplifier_without_cff_sees_half_of_vout():
+    # the divider alone hands the amplifier half of vout, so the nodal zero lies at -(G_d + g_ea/2)/Cc;
+    # the derivation takes the amplifier through Cff only, is 20 % off and must be refused
+    values = known_values(gm_ea_us=1000.0, cff_pf=0.0, cg_fb_pf=0.0)
+    e = output_zeros.elements(values)
+    g, c = output_zeros.two_node(e)
+    loop = output_zeros.loop_zeros(g, c, output_zeros.NODES.index("vout"), output_zeros.NODES.index("drive"))
+    assert output_zeros.nearest_real(loop, -G_D / CC, side=-1) == pytest.approx(-2.5e-3 / CC, rel=0.01)
+    with pytest.raises(MeasurementError, match="detector"):
+        output_zeros.compare(values)
+
+
+@pytest.mark.parametrize("changes", [{"g_ea": 2e-3}, {"g_ea": 0.0}, {"g_ea": -1e-3}])
+def test_a_fuller_model_with_the_amplifier_doubled_dropped_or_reversed_fails(changes):
+    values = known_values(gm_ea_us=1000.0)
+    with pytest.raises(MeasurementError, match="detector"):
+        output_zeros.compare(values, full_model(values, **changes))
+
+
 def test_right_half_plane_zero_is_never_taken_for_the_detector():
     # a small gmp and a large Cgd put the gate-drain zero below the detector zero
     loop, _ = two_node_zeros(known_values(gmp_dip_ms=1.0, cgd_pass_pf=8.0, cg_pf=20.0))
-    assert loop[0] < 0 < loop[1] < abs(loop[0])
+    assert loop[0] < FB_POLE < 0 < loop[2] < abs(loop[0])
     assert output_zeros.nearest_real(loop, -G_D / CC, side=-1) == pytest.approx(-G_D / CC, rel=1e-6)
-    assert output_zeros.nearest_real([loop[1]], -G_D / CC, side=-1) is None
+    assert output_zeros.nearest_real([loop[2]], -G_D / CC, side=-1) is None
 
 
 def test_zeros_in_opposite_half_planes_fail():
@@ -133,6 +168,12 @@ def test_pencil_of_a_singular_model_fails():
 def test_values_that_are_not_positive_fail(name):
     with pytest.raises(MeasurementError):
         output_zeros.elements(known_values(**{name: 0.0}))
+
+
+@pytest.mark.parametrize("name", ["gm_ea_us", "cff_pf"])
+def test_values_that_are_negative_fail(name):
+    with pytest.raises(MeasurementError, match="negative"):
+        output_zeros.elements(known_values(**{name: -1.0}))
 
 
 def test_gate_capacitance_below_cc_fails():
