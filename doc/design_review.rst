@@ -162,7 +162,9 @@ and signoff/pending lists it.
        zeros they place.
      - ring rows; make fda-values, recorded in the design notes; make
        detector-loop, the datasheet's small-signal analysis, which predicts
-       a ring ratio near 0.4 against the step's 0.000 to 0.008.
+       a ring ratio of 0.42 to 0.53 against the step's 0.000 to 0.052 on
+       the schematic, because the class-B detector lets go as vout
+       recovers.
    * - F5 test sink at its floor
      - moderate
      - 20.23 mA at slow_cold against a 20 mA floor.
