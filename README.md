@@ -9,7 +9,9 @@ from the output to the gate sets the dominant pole. A fast detector
 amplifier (FDA) carries the 0.1 to 20 mA load step: coupling capacitors
 sense the output, exponential detectors turn a dip or a rise into
 current, and current mirrors pull the pass gate down on a dip, push it up
-on an overshoot and inject into the output. A test cell with a load sink
+on an overshoot and inject into the output. The dip detector runs from a
+local rail held from vss, so that a step of the input is not read as a
+dip of the output. A test cell with a load sink
 in five segments, which the sequencer switches 100 ns apart on the 10 MHz
 clock, two window comparators and their flag latches lets the sequencer
 colza_seq check the step on the tester and return one pass/fail bit.
@@ -37,14 +39,15 @@ and every row simulates them extracted.
 
 | Cell | File | Ports |
 |---|---|---|
-| colza_ea | cells/colza_ea.sp | vin vss en vref fb gate ibias |
-| colza_fda | cells/colza_fda.sp | vin vss vout inject gate ibias |
+| colza_ea | cells/colza_ea.sp | vin vss en vref fb gate ibias en_hv |
+| colza_fda | cells/colza_fda.sp | vin vss vout inject gate ibias en_hv |
 | colza_pass | cells/colza_pass.sp | vin vss vout drain gate fb |
 | colza_test | cells/colza_test.sp | vin vss vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired |
 | colza_ldo | cells/colza_ldo.sp | vin vss vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired |
 | colza_seq | rtl/colza_seq.sv | clk rst_n start uv_flag ov_flag fired, test_en check clear fire[4:0] done pass |
 
-colza_ldo only wires the four analog cells. The pass drain and the
+colza_ldo only wires the four analog cells. en_hv is the enable shifted
+up to vin inside colza_ea, which the detector's clamp takes directly. The pass drain and the
 detector's injection output have ports of their own, joined to vout in
 colza_ldo, so that the loop bench can open the loop between the drivers
 and the sensing side. The loop bench also opens it at fb, between the
@@ -59,10 +62,15 @@ step with the cell. Every other line of the cells is hand-written.
 ## Enable and disable
 
 With en low the bias is off, the gate sits at vin, the soft-start
-capacitors are discharged and the detector bias node is emptied. The
-detector's dip path then opens its source switch and the overshoot
-detector is clamped, so neither can hold the gate down while the output
-falls. Under a 20 mA load the gate is within 0.1 V of vin 1 us after en
+capacitors are discharged and the detector bias node is emptied. The dip
+detector's rail empties with the bias, its mirror is clamped from en_hv
+at once, and the overshoot detector is clamped, so neither can hold the
+gate down while the output falls. While the bias is absent the dip
+detector's sensing node is lifted towards vin, so that the rail's return
+after the soft-start finds the detector off. A 300 ns low pulse on en
+under 20 mA lets the output collapse and restarts it through the
+soft-start without overshoot (rows en_glitch_peak and en_glitch_settle
+of the disable bench). Under a 20 mA load the gate is within 0.1 V of vin 1 us after en
 falls at every corner and at -40 and 85 C (disable bench, row
 disable_gate). With en high from power-up the output rises with the
 soft-start, and the detector is armed once the soft-start has passed the
@@ -172,6 +180,7 @@ make test     # unit tests of the measurement scripts and the rule script, the s
 | make layout-plots | doc/colza_ea_layout.png and doc/colza_fda_layout.png |
 | make mismatch | the step, loop, test-cell and accuracy benches at slow_cold with 50 samples a temperature (doc/mismatch.rst) |
 | make crossings | each block's shortest bench at the crossings of the ranges (design notes) |
+| make supply-edges | the supply step with 100 ns edges at the three corners (design notes) |
 | make fda-values | the detector loop's device values during the dip, on the schematic (design notes) |
 | make detector-loop | the detector loop's small-signal analysis from those values, against the step's ring ratio (datasheet) |
 | make datasheet-plots | doc/loop_gain.png, doc/psrr.png and doc/startup.png |
@@ -181,7 +190,7 @@ make test     # unit tests of the measurement scripts and the rule script, the s
 `.ci/run` installs what it uses, builds the d_cosim library and the
 drawn blocks, runs the rule script and `make test`, runs `signoff run` on
 every configuration in signoff/ and prints signoff/pending. mismatch,
-crossings, fda-values, detector-loop and datasheet-plots are longer
+crossings, supply-edges, fda-values, detector-loop and datasheet-plots are longer
 sweeps that CI does not run. The flow and the two logic benches run in
 CI as the flow and logic benches of colza_rail.toml.
 
