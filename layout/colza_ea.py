@@ -181,7 +181,7 @@ for net, ys in trunk_span.items():
     box(METAL4, x - 0.15, min(ys), x + 0.15, max(ys))
 
 # port labels on Metal1
-for net in ["vin", "vss", "en", "vref", "fb", "gate", "ibias"]:
+for net in ["vin", "vss", "en", "vref", "fb", "gate", "ibias", "en_hv"]:
     x, y = first_m1[net]
     top.shapes(layout.layer(*LABEL)).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
