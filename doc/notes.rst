@@ -272,6 +272,18 @@ schematic's. The extracted wiring on d18 and sp is 46 and 44 fF, against
 the 5 and 15 fF that the schematic estimated, and the drawn detector adds
 3.4 to 4.8 mV of undershoot at every corner.
 
+The detector drawn again on its local rail (four rows, the vrail well
+apart from the vin well, the three MIM capacitors over the devices) puts
+78 fF of wiring on d18, which now runs through three rows, and adds 8.3
+to 13.5 mV of undershoot (signoff/colza_fda.toml, colza_fda extracted
+alone: 158.7 mV at slow_cold, 85 C). With an earlier placement that gave
+d18 85 fF, removing only d18's extracted wire capacitors lowered the
+typical, 85 C undershoot from 152.8 to 129.2 mV, so the d18 devices now
+sit at the left ends of their rows and d18 takes the lowest track of each
+channel, which gained about 6 mV. rbp is 14 segments of 22.69 um, which
+LVS reads as 333.0 um and the kit's model as about 326.5 um (2% low).
+The block takes 10,911 um2, of which the MIM capacitors take 8,660 um2.
+
 Test sink level and edges
 -------------------------
 
