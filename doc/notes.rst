@@ -603,3 +603,42 @@ the falling edge, and settles within 1.1 us. The rising edge misses the
 150 mV that the 1 us rows allow at 1 mA: 156.2 mV at typical, 85 C,
 150.8 and 171.1 mV at slow_cold, -40 and 85 C. No row of the
 specification sets these edges, and no change was made for them.
+
+Test step milder than the specification's
+------------------------------------------
+
+Failure: the segmented sink's test step dipped 0.83 times and overshot
+0.45 to 0.53 times the specification's step on the same part (test
+overshoot 55 to 69 mV against 104 to 151 mV), and a part with xm20 at a
+tenth passed test_mode.
+
+Cause: each segment's gate charged and discharged through about
+50 to 130 kOhm, so the sink started slower than 40 mA/us and its fall
+ended in a slow tail, while the specification's overshoot peaks at the
+sharp end of its ramp at light load.
+
+Fix: each segment now has its own rise resistor and a fall resistor
+switched to vss (cells/colza_test_segments.py types them out). Segment 0
+rises through 17 um of rppd, so the first 100 ns are its ramp alone from
+the clock edge, segment 4 falls through 42 um for a sharp last drop, and
+segment 0 falls through 30 um so that the 10 to 90% fall stays above
+400 ns. A 21 um rise left the dip ratio at 0.989 at slow_cold, 85 C on
+the weakest sink, a 12 um rise dipped 197.4 mV there, 3 mV from the
+1.0 V flag, and a sharper segment 4 alone cut the fall to 377 ns. The
+severity bench gives ratios of 1.034 to 1.170 for the dip and 1.124 to
+1.434 for the overshoot on the schematic at every corner, -40 and 85 C.
+
+With the present detector the part with xm20 at a tenth dips 151.0 mV at
+typical, -40 C, 179.0 mV at 27 C and 215.3 mV at 85 C on the
+specification's step, so it fails the specification only when hot.
+test_mode reads fail on it at fast_hot (85 C), at 1.6 and 2.0 V, with
+colza_ea and colza_fda extracted too, and pass at typical, 27 C, which
+is the right verdict there. The planted fault is therefore caught at
+fast_hot alone. The planted patch keeps xm20's four fingers, because a
+single 2 um finger moves the later stubs and stops the layout script's
+channel check.
+
+The test-mode run at fast_hot and 2.0 V stalled at a clock edge at
+31.2 us ("timestep too small" on the vdig source) once the sink had its
+new resistors, with nothing in the circuit moving. The bench now caps
+the time step at 1 ns, which costs about 45% more run time.
