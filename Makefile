@@ -44,7 +44,7 @@ CROSSINGS := slow_hot fast_low_hot fast_high_cold slow_bcs fast_wcs
 
 mismatch: cosim gds
 	mkdir -p build/sweeps
-	signoff sim $(CONFIG) step loop testcell accuracy --corner slow_cold --samples $(MISMATCH_SAMPLES) \
+	signoff sim $(CONFIG) step loop testcell testmode accuracy --corner slow_cold --samples $(MISMATCH_SAMPLES) \
 		--out build/sweeps/mismatch | tee build/sweeps/mismatch.log
 
 crossings: cosim gds

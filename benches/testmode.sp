@@ -23,7 +23,7 @@ vclock clock_source 0 pulse(0 {vdig} 0 5n 5n 45n 100n)
 rclock clock_source clk 2k
 vreset reset_source 0 pwl(0 0 250n 0 255n {vdig})
 rreset reset_source rst_n 2k
-vstart start_source 0 pwl(0 0 24.03u 0 24.035u {vdig} 24.53u {vdig} 24.535u 0)
+vstart start_source 0 pwl(0 0 3.03u 0 3.035u {vdig} 3.53u {vdig} 3.535u 0)
 rstart start_source start 2k
 
 * regulator
@@ -65,9 +65,7 @@ save v(vout) i(vsupply) v(half) v(start) v(fire0) v(done) v(pass) v(xldo.ibias)
 setcs library_folder = "$ROOT/build"
 cd $library_folder
 
-* the step is held to 1 ns, because at fast_hot and 2.0 V the default 2 ns stalls at a clock edge
-* with timestep too small on the vdig source
-tran 2n 42u 0 1n
+tran 2n 21u
 
 * the pass device feeds the test cell sink from vin, so the sink current is the rise of the vin current
 let isupply = -i(vsupply)
@@ -107,7 +105,7 @@ let sink_ma = sink * 1e3
 let edge_ns = (t90 - t10) * 1e9
 print sink_ma edge_ns
 
-meas tran pass_level find v(pass) at=41.9u
+meas tran pass_level find v(pass) at=20.9u
 let pass_bit = pass_level gt half
 
 * circuit alive, run finished and a real step drawn

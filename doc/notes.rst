@@ -640,5 +640,12 @@ channel check.
 
 The test-mode run at fast_hot and 2.0 V stalled at a clock edge at
 31.2 us ("timestep too small" on the vdig source) once the sink had its
-new resistors, with nothing in the circuit moving. The bench now caps
-the time step at 1 ns, which costs about 45% more run time.
+new resistors, with nothing in the circuit moving. A 1 ns cap on the
+time step cured it but cost about 45% more run time. The test sequence
+now starts 3 us after the operating point instead of 24 us, because the
+configurations take the operating point from a settled transient and
+the deck's alive check refuses a run that is not regulating, and with
+that timing the default step ran without a stall at every corner at 1.6
+and 2.0 V, on ten mismatch samples and on the planted weak part, so the
+cap was dropped. The stall depends on where the clock edges fall, and a
+change of the deck's timing can bring it back.
