@@ -200,7 +200,9 @@ the row is not run at 27 C), and the worst column the worst over the
 three corners and every temperature and input voltage that the row
 names. All come from the last ``signoff run signoff/colza_rail.toml``
 (``.ci/run``), with colza_ea and colza_fda extracted from their layout
-and colza_pass and colza_test as schematic.
+and colza_pass and colza_test as schematic. The high-band supply
+rejection misses its limit at fast_hot and at typical, 20 mA, -40 C, and
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -212,49 +214,94 @@ and colza_pass and colza_test as schematic.
      - Limit
    * - Undershoot
      - 0.1 to 20 mA in 500 ns
-     - 134.6 mV
-     - 164.1 mV (slow_cold, 85 C)
+     - 129.3 mV
+     - 158.7 mV (slow_cold, 85 C)
      - at most 200 mV
    * - Overshoot
      - 20 to 0.1 mA in 500 ns
-     - 114.8 to 151.2 mV
-     - 158.4 mV (slow_cold, 85 C)
+     - 107.7 to 140.0 mV
+     - 146.0 mV (slow_cold, 85 C)
      - at most 200 mV
+   * - Undershoot from no load
+     - 0 to 20 mA in 500 ns
+     - 126.8 to 175.4 mV
+     - 187.4 mV (slow_cold, 85 C)
+     - at most 200 mV
+   * - Overshoot to no load
+     - 20 to 0 mA in 500 ns
+     - 121.7 to 155.8 mV
+     - 163.0 mV (slow_cold, 85 C)
+     - at most 200 mV
+   * - Settling, no-load step
+     - either edge, to within 12 mV (1%)
+     - 1.43 to 1.64 us
+     - 2.12 us (slow_cold, 85 C)
+     - at most 3 us
+   * - Supply step
+     - 1.6 to 2.0 V in 1 us and back, 0.5 ohm source, 1 and 20 mA
+     - 44.9 to 66.0 mV
+     - 65.9 mV up, 68.9 mV down
+     - at most 150 mV
+   * - Settling after a supply step
+     - either edge, to within 12 mV (1%)
+     - 0.71 to 1.59 us
+     - 1.95 us (slow_cold, 20 mA, 85 C)
+     - at most 5 us
    * - Phase margin
      - 0, 1 and 20 mA, both loop breaks
-     - 60.1 deg (0 mA)
-     - 59.6 deg (slow_cold, 0 mA, 27 C)
+     - 63.8 deg (0 mA)
+     - 63.1 deg (slow_cold, 0 mA, 85 C)
      - at least 45 deg
    * - Start-up time
      - enable to 95% of 1.2 V, 20 mA
-     - 10.2 to 11.3 us
-     - 15.0 us (slow_cold, 1.6 V)
+     - 10.4 to 11.4 us
+     - 15.1 us (slow_cold, 1.6 V)
      - at most 20 us
    * - Start-up peak
      - 20 mA
-     - 1.199 V
-     - 1.199 V (fast_hot, 2.0 V)
+     - 1.200 V
+     - 1.201 V (fast_hot, 2.0 V)
      - at most 1.32 V
    * - Output error, untrimmed
      - 20 mA, 1.6 V, slow corner, 50 mismatch samples at -40 and 85 C
      -
-     - 0.95% (85 C)
+     - 0.79% (85 C)
      - at most 3%
    * - Supply rejection
      - 1 kHz, 20 mA, 1.8 V
-     - 45.3 dB
-     - 42.8 dB (slow_cold, 85 C)
+     - 45.0 dB
+     - 42.6 dB (slow_cold, 85 C)
      - at least 40 dB
+   * - Supply rejection, low band
+     - 10 Hz to 100 kHz, 0.1 and 20 mA, -40, 27 and 85 C
+     - 6.4 dB
+     - 3.1 dB (slow_cold, 20 mA, 85 C)
+     - at least 0 dB
+   * - Supply rejection, high band
+     - 100 kHz to 100 MHz, 0.1 and 20 mA, -40, 27 and 85 C
+     - -0.67 dB
+     - -0.96 dB (fast_hot, 0.1 mA, -40 C), missed
+     - at least -0.7 dB
    * - Quiescent current
      - typical, 1.8 V, no load, test cell off
-     - 40.3 uA
+     - 50.3 uA
      -
      - at most 80 uA
+   * - Enable glitch
+     - 300 ns low pulse on en, 20 mA, peak and return to within 12 mV of 1.2 V
+     - 1.200 V, 13.5 us
+     - 1.201 V (fast_hot), 19.4 us (slow_cold)
+     - at most 1.32 V, at most 20 us
    * - Test-mode verdict
      - whole circuit with the sequencer, 1.6 and 2.0 V
      - pass
-     - pass at every corner
+     - pass at every corner and in 10 mismatch samples
      - pass
+   * - Test step against the specification's step
+     - same part, undershoot and overshoot ratios, -40 and 85 C
+     - 1.07, 1.18 (85 C)
+     - 1.031, 1.166 (slow_cold, 85 C)
+     - at least 1.0
    * - Error amplifier DC gain
      -
      - 60.3 dB
@@ -262,23 +309,23 @@ and colza_pass and colza_test as schematic.
      - at least 46 dB
    * - Ring ratio after each edge
      - second peak over first, from the final value
-     - 0.008, 0.068 (85 C)
-     - 0.103, 0.091
+     - 0.106, 0.041 (85 C)
+     - 0.204 (fast_hot, 85 C), 0.053
      - at most 0.23
    * - Settling after each edge
      - from the end of the edge to within 12 mV (1%) of the final value
-     - 0.23, 1.53 us (85 C)
-     - 0.74, 1.53 us
+     - 0.68, 0.52 us (85 C)
+     - 1.22, 0.60 us
      - at most 3 us
    * - Detector rest current into vout
-     - 
-     - 0.002 uA
-     - 0.002 uA
+     -
+     - 0.04 uA
+     - 0.07 uA
      - at most 1 uA
    * - Gate after disable
      - 1 us after en falls, 20 mA, below vin by
-     - 0.001 V
-     - 0.041 V
+     - 0.0001 V
+     - 0.0002 V
      - at most 0.1 V
    * - Test sink current
      - all five segments
@@ -287,13 +334,13 @@ and colza_pass and colza_test as schematic.
      - 20 to 25 mA
    * - Test sink edges
      - 10 to 90%, rise and fall
-     - 426, 441 ns
-     - 421.7 to 447.4 ns
+     - 458, 422 ns
+     - 412.8 to 463.9 ns
      - 400 to 500 ns
    * - Test cell off current
      - test_en low
-     - 0.017 uA
-     - 0.020 uA
+     - 0.019 uA
+     - 0.021 uA
      - at most 0.5 uA
 
 Rows that name no temperature run at the corner's own temperature. The
@@ -339,12 +386,14 @@ which slows the dip mirror.
 Mismatch
 --------
 
-With 50 fixed-seed mismatch samples at each of -40 and 85 C, at the
-slow_cold corner and 1.6 V input (``make mismatch``, extracted), every
-sample meets every row. The worst samples are an undershoot of 169.8 mV,
-an overshoot of 162.1 mV, a ring ratio of 0.131 after the release, a
-phase margin of 57.95 deg at 0 mA and a test sink of 20.18 mA. CI runs
-the same rows with 10 samples a temperature.
+In the last ``signoff run`` (10 fixed-seed mismatch samples at each of
+-40 and 85 C, at the slow_cold corner and 1.6 V input, extracted, test
+mode 5 a temperature) every sample meets every row. The worst samples
+are an undershoot of 162.7 mV, an overshoot of 148.2 mV, a ring ratio of
+0.095 after the dip, a phase margin of 62.7 deg at 0 mA and a test sink
+of 20.24 mA. The 50-sample record of ``make mismatch`` in
+doc/mismatch.rst was made on the detector before its local rail and was
+not run again on this one.
 
 Real-number model
 -----------------
@@ -379,26 +428,26 @@ between runs.
      - Model overshoot
      - Transistor overshoot
    * - typical
-     - 136.9 mV
-     - 134.6 mV
-     - 1.7%
-     - 112.8 mV
-     - 133.0 mV
+     - 134.8 mV
+     - 129.3 mV
+     - 4.3%
+     - 104.8 mV
+     - 123.6 mV
    * - slow_cold
-     - 130.9 mV
-     - 130.8 mV
-     - 0.05%
-     - 99.1 mV
-     - 121.4 mV
+     - 111.8 mV
+     - 115.0 mV
+     - 2.8%
+     - 93.2 mV
+     - 113.8 mV
    * - fast_hot
-     - 139.8 mV
-     - 133.8 mV
-     - 4.5%
-     - 129.1 mV
-     - 144.2 mV
+     - 153.0 mV
+     - 142.5 mV
+     - 7.3%
+     - 122.2 mV
+     - 134.4 mV
 
-The limit on the error is 20%. The model's release overshoot is 15 to
-22 mV below the transistors', which the bench prints but no row judges.
+The limit on the error is 20%. The model's release overshoot is 12 to
+21 mV below the transistors', which the bench prints but no row judges.
 The fitted detector slope (about 0.1 V) and gains are not the devices'
 own values, because only their product with the rest current is
 identified by the fit. The soft-start time, the test cell's delays and

@@ -8,8 +8,10 @@ extracted from their layouts and the other blocks as schematic. The runs
 were ``signoff sim signoff/colza_rail.toml step loop accuracy --corner
 slow_cold --samples 50`` and ``signoff sim signoff/colza_rail.toml
 testcell --corner slow_cold --samples 50``, the two halves of ``make
-mismatch``, on the circuit of this revision. CI runs the same rows with
-10 samples a temperature (accuracy with 50). No sample failed a row.
+mismatch``, on the detector before its local rail (the review's S1); the
+set was not run again on the present detector, whose 10-sample figures
+are in the datasheet. CI runs the same rows with 10 samples a
+temperature (accuracy with 50, test mode 5). No sample failed a row.
 
 .. list-table::
    :header-rows: 1

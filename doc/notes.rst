@@ -589,8 +589,24 @@ named:
 
 The 20 mA case at fast_hot, -40 C is the same with the detector of the
 previous cut (-0.734 dB), so it belongs to the error amplifier and the
-pass device. psrr_floor_high stays in signoff/pending with its best
-figure.
+pass device. With colza_ea and colza_fda extracted (``.ci/run``) the
+worst point is -0.96 dB at fast_hot, 0.1 mA, -40 C, and 7 of the 18
+points miss: the six at fast_hot and typical at 20 mA, -40 C
+(-0.75 dB). psrr_floor_high stays in signoff/pending with that figure.
+
+Ringing after the dip at fast_hot
+---------------------------------
+
+With colza_fda extracted the apply ring ratio at fast_hot, 85 C is 0.204
+against the 0.23 row (0.000 to 0.106 at the other corners, 0.052 on the
+schematic there). The waveform of that run shows the first dip at
+1.067 V 40 ns into the ramp, a rebound to 1.229 V 40 ns later, a second
+dip to 1.124 V and then the flat 1.153 V level of the ramp, so about one
+and a half cycles near 10 MHz. It is the detector loop, whose margin the
+small-signal analysis puts at 23 to 30 deg, acting on the extracted d18
+wiring. No change was made for it. A weaker gate pull-down or a lower
+d18 floor would lower the ring, at the cost of the undershoot from no
+load, which is 187.4 mV extracted against 200 mV.
 
 Supply step with 100 ns edges
 -----------------------------

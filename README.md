@@ -97,58 +97,81 @@ temperature.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Bench |
 |---|---|---|---|---|---|
-| undershoot_typical | at most 200 mV | 130.5 mV | 134.6 mV | typical | step |
-| undershoot | at most 200 mV | 159.3 mV | 164.1 mV | slow_cold, 85 C | step |
-| overshoot | at most 200 mV | 152.4 mV | 158.4 mV | slow_cold, 85 C | step |
-| phase_margin (0, 1, 20 mA, both breaks) | at least 45 deg | 60.3 deg | 59.6 deg | slow_cold, 0 mA, 27 C | loop |
-| startup_time | at most 20 us | 13.3 us | 15.0 us | slow_cold, 1.6 V | startup |
-| startup_peak | at most 1.32 V | 1.199 V | 1.199 V | fast_hot, 2.0 V | startup |
-| accuracy (50 samples) | at most 3% | 0.82% | 0.95% | slow_cold, 85 C | accuracy |
-| psrr | at least 40 dB | 42.7 dB | 42.8 dB | slow_cold, 85 C | psrr |
-| quiescent | at most 80 uA | 40.3 uA | 40.3 uA | typical | iq |
-| test_mode | pass | not run | pass | every corner, 1.6 and 2.0 V | testmode, sequencer in d_cosim |
+| undershoot_typical | at most 200 mV | 117.9 mV | 129.3 mV | typical | step |
+| undershoot | at most 200 mV | 145.2 mV | 158.7 mV | slow_cold, 85 C | step |
+| overshoot | at most 200 mV | 138.4 mV | 146.0 mV | slow_cold, 85 C | step |
+| phase_margin (0, 1, 20 mA, both breaks) | at least 45 deg | 63.6 deg | 63.1 deg | slow_cold, 0 mA, 85 C | loop |
+| startup_time | at most 20 us | 13.4 us | 15.1 us | slow_cold, 1.6 V | startup |
+| startup_peak | at most 1.32 V | 1.200 V | 1.201 V | fast_hot, 2.0 V | startup |
+| accuracy (50 samples) | at most 3% | not run | 0.79% | slow_cold, 85 C | accuracy |
+| psrr | at least 40 dB | 42.4 dB | 42.6 dB | slow_cold, 85 C | psrr |
+| quiescent | at most 80 uA | 50.3 uA | 50.3 uA | typical | iq |
+| test_mode | pass | pass | pass | every corner, 1.6 and 2.0 V | testmode, sequencer in d_cosim |
 | logic_reset | no unknown output | | 0 | Icarus, RTL | logic |
-| model_agreement | at most 20% | | 4.5% | fast_hot (model 139.8 mV, transistors 133.8 mV) | model |
+| model_agreement | at most 20% | | 7.3% | fast_hot (model 153.0 mV, transistors 142.5 mV) | model |
 | logic_bench | no failure | | 0 of 10 cases | Verilator, RTL around the model | logic |
 | flow_violations | 0 | | 0 | routed colza_seq | flow |
 | setup_slack, hold_slack | at least 0 ns | | 77.76 ns, 0.098 ns | slow and fast cell corners, 5% derate | flow |
-| undershoot_stretch (goal) | at most 120 mV | 159.3 mV, missed | 164.1 mV, missed | slow_cold, 85 C | step |
-| quiescent_stretch (goal) | at most 40 uA | 40.3 uA, missed | 40.3 uA, missed | typical | iq |
+| undershoot_stretch (goal) | at most 120 mV | 145.2 mV, missed | 158.7 mV, missed | slow_cold, 85 C | step |
+| quiescent_stretch (goal) | at most 40 uA | 50.3 uA, missed | 50.3 uA, missed | typical | iq |
 
 The project's own rows, worst figures in the same runs:
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| ring_apply, ring_release | at most 0.23 | 0.019, 0.096 | 0.103, 0.091 | step |
-| settle_apply, settle_release | at most 3 us | 0.87, 1.30 us | 0.74, 1.53 us | step |
-| detector_rest | at most 1 uA | 0.0015 uA | 0.0016 uA | step |
-| disable_gate | at most 0.1 V | 0.002 V | 0.041 V | disable |
-| undershoot_mismatch, overshoot_mismatch | at most 200 mV | 164.9, 155.3 mV | 169.8, 161.0 mV | step |
-| ring_apply_mismatch, ring_release_mismatch | at most 0.23 | 0.0003, 0.136 | 0.064, 0.121 | step |
-| settle_apply_mismatch, settle_release_mismatch | at most 3 us | 1.07, 1.26 us | 1.01, 1.32 us | step |
-| detector_rest_mismatch | at most 1 uA | 0.0001 uA | 0.0002 uA | step |
-| phase_margin_mismatch (0 mA) | at least 45 deg | 58.9 deg | 59.1 deg | loop |
+| ring_apply, ring_release | at most 0.23 | 0.052, 0.043 | 0.204, 0.053 | step |
+| settle_apply, settle_release | at most 3 us | 1.32, 0.58 us | 1.22, 0.60 us | step |
+| detector_rest | at most 1 uA | 0.068 uA | 0.068 uA | step |
+| disable_gate | at most 0.1 V | 0.0002 V | 0.0002 V | disable |
+| en_glitch_peak | at most 1.32 V | 1.201 V | 1.201 V | disable |
+| en_glitch_settle | at most 20 us | 17.5 us | 19.4 us | disable |
+| line_up, line_down | at most 150 mV | 55.2, 64.1 mV | 65.9, 68.9 mV | line |
+| line_settle | at most 5 us | 1.86 us | 1.95 us | line |
+| psrr_floor (10 Hz to 100 kHz) | at least 0 dB | 3.2 dB | 3.1 dB | psrr_floor |
+| psrr_floor_high (100 kHz to 100 MHz) | at least -0.7 dB | -0.74 dB, missed | -0.96 dB, missed (pending) | psrr_floor |
+| zero_undershoot, zero_overshoot | at most 200 mV | 173.5, 155.2 mV | 187.4, 163.0 mV | step_zero |
+| zero_settle | at most 3 us | 2.09 us | 2.12 us | step_zero |
+| test_severity_under, test_severity_over | at least 1.0 | 1.034, 1.124 | 1.031, 1.166 | severity |
+| undershoot_mismatch, overshoot_mismatch | at most 200 mV | not run | 162.7, 148.2 mV | step |
+| ring_apply_mismatch, ring_release_mismatch | at most 0.23 | not run | 0.095, 0.074 | step |
+| settle_apply_mismatch, settle_release_mismatch | at most 3 us | not run | 1.50, 0.62 us | step |
+| detector_rest_mismatch | at most 1 uA | not run | 0.032 uA | step |
+| phase_margin_mismatch (0 mA) | at least 45 deg | not run | 62.7 deg | loop |
+| test_mode_mismatch | pass | not run | pass, 5 samples a temperature | testmode |
 | ea_dc_gain | at least 46 dB | 60.1 dB | 60.1 dB | ea_gain |
-| test_sink_current (and mismatch) | 20 to 25 mA | same | 20.46 to 24.47 mA (20.21) | testcell |
-| test_sink_rise, test_sink_fall (and mismatch) | 400 to 500 ns | same | 421.7 to 447.4 ns | testcell |
+| test_sink_current (and mismatch) | 20 to 25 mA | same | 20.46 to 24.47 mA (20.24) | testcell |
+| test_sink_rise, test_sink_fall (and mismatch) | 400 to 500 ns | same | 412.8 to 465.6 ns | testcell |
 | test_self_check, flags, fired (and mismatch) | 1 | same | 1 | testcell |
-| test_off_current | at most 0.5 uA | same | 0.020 uA | testcell |
+| test_off_current | at most 0.5 uA | same | 0.021 uA | testcell |
 | sequencer_cases | no failure | | 0 | sequencer bench, Verilator |
-| model_undershoot | at most 200 mV | | 139.8 mV (model) | model |
+| model_undershoot | at most 200 mV | | 153.0 mV (model) | model |
+
+The extracted column comes from the last `.ci/run`. The schematic column
+comes from one `signoff sim --schematic` of every bench at the three
+corners with no mismatch samples, so "not run" marks the mismatch rows.
 
 colza_test has no layout, so its rows are the same in both columns. Each
 block extracted alone (signoff/colza_ea.toml and signoff/colza_fda.toml,
-every other block as schematic) gives a worst undershoot of 159.0 mV for
-colza_ea and 164.1 mV for colza_fda, both at slow_cold and 85 C; each
-passes DRC and LVS. Their areas are 12,730 um2 and 11,188 um2, so the two
-drawn blocks already take 1.2 times the plan's 0.02 mm2 for the whole
-regulator.
+every other block as schematic) gives a worst undershoot of 144.9 mV for
+colza_ea and 158.7 mV for colza_fda, both at slow_cold and 85 C, within
+the plan's 185 mV budget; each passes DRC and LVS. Their areas are
+12,730 um2 and 10,911 um2, so the two drawn blocks already take 1.2
+times the plan's 0.02 mm2 for the whole regulator, and colza_fda's three
+MIM capacitors alone take 8,660 um2.
+
+The supply step with 100 ns edges, run once outside CI on the schematic
+(`make supply-edges`, recorded in the design notes), gives up to
+171.1 mV on the rising edge at slow_cold, 1 mA, 85 C; no row sets those
+edges.
 
 The planted faults are caught: removing the detector's gate pull-down
-(fda_gate_path_cut) raises undershoot_typical to 611.8 mV, cutting the
+(fda_gate_path_cut) raises undershoot_typical to about 609 mV, cutting
+the gate pull-down to a tenth of its width (fda_gate_pull_tenth) makes
+test_mode read fail at fast_hot (that part dips 215.3 mV on the
+specification's step at typical and 85 C on the schematic), cutting the
 error amplifier's bias resistor (ea_bias_cut) leaves psrr with no figure,
-the same cut raises the real-number model's own undershoot to 210 to
-227 mV over the three corners against model_undershoot
+the gate-path cut raises the real-number model's own undershoot to 210
+to 227 mV over the three corners against model_undershoot
 (fda_gate_path_cut_model), cutting the
 comparator bias (comparator_bias_cut) fails test_self_check, crossing
 the input pair's gates in the layout (ea_layout_pair_gates_crossed)
