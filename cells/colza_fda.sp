@@ -14,7 +14,7 @@ xclamp_n sn disarm vss vss sg13_hv_nmos w=1u l=0.45u $ holds the overshoot detec
 
 * local rail for the dip detector, held from vss
 * m18 sees a dip as a rise of its source-gate voltage, so its source must not follow vin
-xrail_feed vrail bp vin vin sg13_hv_pmos w=320u l=1u ng=32 $ 8 uA copy of the pmos diode, saturated with 0.25 V across it at ss, -40 C
+xrail_feed vrail bp vin vin sg13_hv_pmos w=320u l=1u ng=32 $ 8 uA copy of the pmos diode, 0.22 V across it at ss, -40 C and 1.6 V
 xrail_ref_feed rail_ref bp vin vin sg13_hv_pmos w=40u l=1u ng=4 $ 1 uA into the rail's reference diode
 xrail_ref rail_ref rail_ref vss vss sg13_hv_nmos w=20u l=1u ng=2 $ one vgs from vss, the rail sits one vsg above it
 xrail_sense shunt_gate rail_ref vrail vrail sg13_hv_pmos w=20u l=1u ng=2 $ conducts as the rail rises past rail_ref
