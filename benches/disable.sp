@@ -2,6 +2,7 @@ colza-rail disable under a 20 mA load, then a 300 ns low pulse on en
 .include cells/colza_ea.sp
 .include cells/colza_fda.sp
 .include cells/colza_pass.sp
+.include cells/colza_trim.sp
 .include cells/colza_test.sp
 .include cells/colza_ldo.sp
 .include benches/sources.sp
@@ -13,7 +14,7 @@ ven en_fall 0 pwl(0 {vdig} 2u {vdig} 2.005u 0)
 vreturn en_src en_fall pwl(0 0 2.3u 0)
 ren en_src en 1k
 
-xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
 
 * domain load, 60 ohm of silicided poly for 20 mA at 1.2 V
 xcl vout 0 cap_cmim w=365.15u l=365.15u

@@ -5,30 +5,12 @@ colza-rail supply step, 1.6 to 2.0 V in 1 us and back
 .param edge=1u
 vin_src vin_src 0 pwl(0 1.6 2u 1.6 {2u+edge} 2.0 10u 2.0 {10u+edge} 1.6)
 rin vin_src vin 0.5
-vdig vdig 0 {vdig}
 ven en_src 0 {vdig}
 ren en_src en 1k
 
-* reference and thresholds
-vref vref_src 0 0.6
-rref vref_src vref 10k
-vthl thr_lo_src 0 1.0
-rthl thr_lo_src thr_lo 10k
-vthh thr_hi_src 0 1.4
-rthh thr_hi_src thr_hi 10k
+.include benches/pins.sp
 
-* test cell held off
-vtest ctl_src 0 0
-rtest_en ctl_src test_en 1k
-rcheck ctl_src check 1k
-rfire0 ctl_src fire0 1k
-rfire1 ctl_src fire1 1k
-rfire2 ctl_src fire2 1k
-rfire3 ctl_src fire3 1k
-rfire4 ctl_src fire4 1k
-rclear ctl_src clear 1k
-
-xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
 
 * domain load
 xcl vout 0 cap_cmim w=365.15u l=365.15u

@@ -2,6 +2,7 @@ colza-rail loop gain, Tian's two-run probe at the output and at fb
 .include cells/colza_ea.sp
 .include cells/colza_fda.sp
 .include cells/colza_pass.sp
+.include cells/colza_trim.sp
 .include cells/colza_test.sp
 .include cells/colza_ldo.sp
 
@@ -11,10 +12,11 @@ ren en_src en 1k
 
 * colza_ldo opened twice. At the output the pass drain and the detector's
 * injection (drive) are parted from vout, which the divider, cc, cf, cr,
-* the test cell and the load sense. At fb the divider's tap (fb_divider)
-* is parted from the amplifier's input (fb). Wiring otherwise as in colza_ldo.
+* the test cell and the load sense. At fb the trim's switch-tree output
+* (fb_divider) is parted from the amplifier's input (fb). Wiring otherwise as in colza_ldo.
 xea vin 0 en vref fb gate ibias en_hv colza_ea
-xpass vin 0 vout drive gate fb_divider colza_pass
+xpass vin 0 vout drive gate colza_pass
+xtrim vin 0 vdig vout fb_divider trim0 trim1 trim2 trim3 range range_hv colza_trim
 xfda vin 0 vout drive gate ibias en_hv colza_fda
 xtest vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 

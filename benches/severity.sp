@@ -2,6 +2,7 @@ colza-rail test severity, the specification's step and the test cell's own step 
 .include cells/colza_ea.sp
 .include cells/colza_fda.sp
 .include cells/colza_pass.sp
+.include cells/colza_trim.sp
 .include cells/colza_test.sp
 .include cells/colza_ldo.sp
 
@@ -17,9 +18,19 @@ rthh thr_hi_src thr_hi 10k
 ven en_src 0 {vdig}
 ren en_src en 1k
 
+* trim code 8 (trim3 high) and load range 0
+vtrim_high trim_high_src 0 {vdig}
+rtrim3 trim_high_src trim3 1k
+vtrim_low trim_low_src 0 0
+rtrim2 trim_low_src trim2 1k
+rtrim1 trim_low_src trim1 1k
+rtrim0 trim_low_src trim0 1k
+rrange trim_low_src range 1k
+
 * wired as colza_ldo, with a probe on the test cell's sink
 xea vin 0 en vref fb gate ibias en_hv colza_ea
-xpass vin 0 vout vout gate fb colza_pass
+xpass vin 0 vout vout gate colza_pass
+xtrim vin 0 vdig vout fb trim0 trim1 trim2 trim3 range range_hv colza_trim
 xfda vin 0 vout vout gate ibias en_hv colza_fda
 xtest vin 0 vdig test_sink vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 vtest_sink vout test_sink 0

@@ -6,7 +6,7 @@ colza-rail start-up under a 20 mA resistive load
 ven en_src 0 pwl(0 0 1u 0 1.005u {vdig})
 ren en_src en 1k
 
-xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
 
 * domain load, 60 ohm of silicided poly for 20 mA at 1.2 V
 xcl vout 0 cap_cmim w=365.15u l=365.15u

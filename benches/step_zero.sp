@@ -4,7 +4,7 @@ colza-rail load step from no load, 0 to 20 mA in 500 ns and back
 ven en_src 0 {vdig}
 ren en_src en 1k
 
-xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired colza_ldo
+xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
 
 * domain load and the step, edges at 2 and 8.5 us
 xcl vout 0 cap_cmim w=365.15u l=365.15u

@@ -3,7 +3,13 @@ vsupply vin 0 {vdd}
 vsg vin gate dc 0.85 ac 0
 vsd vin drain dc {vsd_mid} ac 0
 vdivider vout 0 dc 1.2 ac 0
-xpass vin 0 vout drain gate fb colza_pass
+xpass vin 0 vout drain gate colza_pass
+
+* the divider at trim code 8 (trim3 high) and load range 0
+vdigital vdig 0 {vdig}
+vtrim_high trim3 0 {vdig}
+vtrim_low trim_low 0 0
+xtrim vin 0 vdig vout fb trim_low trim_low trim_low trim3 trim_low range_hv colza_trim
 
 .control
 set num_threads=1

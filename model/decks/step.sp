@@ -4,7 +4,8 @@ ren en_src en 1k
 
 * wired as colza_ldo, with the gate at the top level
 xea vin 0 en vref fb gate ibias en_hv colza_ea
-xpass vin 0 vout vout gate fb colza_pass
+xpass vin 0 vout vout gate colza_pass
+xtrim vin 0 vdig vout fb trim0 trim1 trim2 trim3 range range_hv colza_trim
 xfda vin 0 vout vout gate ibias en_hv colza_fda
 xtest vin 0 vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired colza_test
 

@@ -1,6 +1,7 @@
 * behavioural stand-in for colza_ldo, for checking the test-mode deck without transistors
 
-.subckt colza_ldo vin vss vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired
+.subckt colza_ldo vin vss vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range
+* trim0 to trim3 and range are read by nothing here: the stand-in regulates at the nominal code
 
 * regulator as a transconductor fed from vin
 bpass vin vout i = (v(en,vss) > 0.5*v(vdig,vss)) * max(0, min(50m, 2*(2*v(vref,vss) - v(vout,vss))))
