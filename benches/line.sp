@@ -9,6 +9,7 @@ ven en_src 0 {vdig}
 ren en_src en 1k
 
 .include benches/pins.sp
+.include benches/trim_code.sp
 
 xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
 

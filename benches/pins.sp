@@ -1,5 +1,4 @@
-* static pins of colza_ldo: digital supply, reference, thresholds, the test
-* cell held off, the trim at its nominal code 8 and the load range at 0
+* digital supply, reference, thresholds and the test cell held off
 vdig vdig 0 {vdig}
 
 * reference and thresholds
@@ -20,11 +19,3 @@ rfire2 ctl_src fire2 1k
 rfire3 ctl_src fire3 1k
 rfire4 ctl_src fire4 1k
 rclear ctl_src clear 1k
-
-* trim code 8 (trim3 high) and load range 0
-vtrim_high trim_high_src 0 {vdig}
-rtrim3 trim_high_src trim3 1k
-rtrim2 ctl_src trim2 1k
-rtrim1 ctl_src trim1 1k
-rtrim0 ctl_src trim0 1k
-rrange ctl_src range 1k

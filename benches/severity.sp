@@ -18,14 +18,7 @@ rthh thr_hi_src thr_hi 10k
 ven en_src 0 {vdig}
 ren en_src en 1k
 
-* trim code 8 (trim3 high) and load range 0
-vtrim_high trim_high_src 0 {vdig}
-rtrim3 trim_high_src trim3 1k
-vtrim_low trim_low_src 0 0
-rtrim2 trim_low_src trim2 1k
-rtrim1 trim_low_src trim1 1k
-rtrim0 trim_low_src trim0 1k
-rrange trim_low_src range 1k
+.include benches/trim_code.sp
 
 * wired as colza_ldo, with a probe on the test cell's sink
 xea vin 0 en vref fb gate ibias en_hv colza_ea

@@ -26,14 +26,7 @@ rreset reset_source rst_n 2k
 vstart start_source 0 pwl(0 0 3.03u 0 3.035u {vdig} 3.53u {vdig} 3.535u 0)
 rstart start_source start 2k
 
-* trim code 8 (trim3 high) and load range 0
-vtrim_high trim_high_src 0 {vdig}
-rtrim3 trim_high_src trim3 1k
-vtrim_low trim_low_src 0 0
-rtrim2 trim_low_src trim2 1k
-rtrim1 trim_low_src trim1 1k
-rtrim0 trim_low_src trim0 1k
-rrange trim_low_src range 1k
+.include benches/trim_code.sp
 
 * regulator
 xldo vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo
