@@ -37,7 +37,7 @@ testmode-standin: build/colza_seq_cosim.so
 logic-test: logic-bench logic-reset logic-cosim testmode-standin
 
 # self-checking bench around the real-number model, one run a case
-MODEL_TB_CASES := good_part slow_part release_overshoot dead_comparator dead_sink \
+MODEL_TB_CASES := good_part slow_part marginal_part release_overshoot dead_comparator dead_sink \
 	uv_flag_stuck_high ov_flag_stuck_high fired_stuck_high reset_mid_run second_start
 MODEL_SOURCES := $(wildcard model/colza_*.sv)
 

@@ -106,16 +106,20 @@ def characterise(folder, vdd):
 
     # pass device
     log = run_deck(folder, "pass", "colza_pass drain current and port capacitances", {})
-    names = ["divider_current", "fb_voltage", "pass_c_gate_total", "pass_c_gate_drain", "pass_c_gate_vout",
+    names = ["divider_current", "pass_c_gate_total", "pass_c_gate_drain", "pass_c_gate_vout",
              "pass_c_drain_total", "pass_c_vout_total"]
     passive = fit.read_log_values(log, names)
     table = fit.pass_table_from_sweep(fit.read_columns(folder / "pass_table.txt", 6))
     values["r_divider"] = fit.DIVIDER_CHECK_VOLTAGE / abs(passive["divider_current"])
-    values["divider_ratio"] = passive["fb_voltage"] / fit.DIVIDER_CHECK_VOLTAGE
     miller = abs(passive["pass_c_gate_vout"]) + abs(passive["pass_c_gate_drain"])
     divider_current = VOUT / values["r_divider"]
     gate_light = fit.gate_for_current(table, vdd, VOUT, LIGHT_LOAD + divider_current)
     gate_heavy = fit.gate_for_current(table, vdd, VOUT, HEAVY_LOAD + divider_current)
+
+    # trim divider, vout forced
+    run_deck(folder, "trim", "colza_trim fb at each code", {})
+    ratios = fit.fit_trim_ratios(fit.read_columns(folder / "trim_fb.txt", fit.TRIM_CODES + 1))
+    values.update({f"divider_ratio_{code}": ratio for code, ratio in enumerate(ratios)})
 
     # error amplifier
     log = run_deck(folder, "ea", "colza_ea transfer and output resistance",
@@ -275,6 +279,9 @@ def main():
     time, vout = step_metrics.read_wave(folder / "step_wave.txt")
     transistor_under, transistor_over = peaks(time, vout)
 
+    ratios = [values[f"divider_ratio_{code}"] for code in range(fit.TRIM_CODES)]
+    steps = [100.0 * (low / high - 1.0) for low, high in zip(ratios, ratios[1:])]
+
     error = 100.0 * abs(model_under - transistor_under) / transistor_under
     print(f"undershoot_error_pct = {error:.3f}")
     print(f"undershoot_mv = {model_under:.3f}")
@@ -283,6 +290,10 @@ def main():
     print(f"settle_release_us = {settle_release * 1e6:.4f}")
     print(f"transistor_undershoot_mv = {transistor_under:.3f}")
     print(f"transistor_overshoot_mv = {transistor_over:.3f}")
+    print(f"trim_code0_pct = {100.0 * (ratios[fit.NOMINAL_CODE] / ratios[0] - 1.0):.3f}")
+    print(f"trim_code15_pct = {100.0 * (ratios[fit.NOMINAL_CODE] / ratios[-1] - 1.0):.3f}")
+    print(f"trim_step_min_pct = {min(steps):.4f}")
+    print(f"trim_step_max_pct = {max(steps):.4f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ module colza_ldo #(
     input  logic       check,
     input  logic       clear,
     input  logic [4:0] fire,
+    input  logic [3:0] trim,     // output trim code, 8 nominal
     output real        vout,
     output real        gate,
     output logic       uv_flag,
@@ -23,6 +24,7 @@ module colza_ldo #(
     localparam real VSG_STEP = 0.01;
     localparam real VSD_STEP = 0.05;
     localparam int SEGMENTS = 5;
+    localparam int TRIM_CODES = 16;
 
     // The defaults are round design values near the typical corner (tt, 1.8 V, 27 C).
     // A parameter file from the model bench replaces them with the values fitted at its corner.
@@ -32,7 +34,6 @@ module colza_ldo #(
     real c_miller = 10.4e-12;
     real c_out = 203.0e-12;
     real r_divider = 48.6e3;
-    real divider_ratio = 0.5;
     real vref = 0.6;
 
     real ea_tail = 2.3e-6;
@@ -80,6 +81,7 @@ module colza_ldo #(
     real test_ready = 1.0e-6;
 
     real pass_id [VSG_POINTS][VSD_POINTS];
+    real divider_ratio [TRIM_CODES];
 
     // pass device
     function automatic real default_pass_current(input real vsg, input real vsd);
@@ -128,12 +130,16 @@ module colza_ldo #(
 
     // parameter file
     function automatic bit set_value(input string name, input real value);
+        for (int code = 0; code < TRIM_CODES; code++)
+            if (name == $sformatf("divider_ratio_%0d", code)) begin
+                divider_ratio[code] = value;
+                return 1'b1;
+            end
         if (name == "step_ns") step_ns = value;
         else if (name == "c_gate") c_gate = value;
         else if (name == "c_miller") c_miller = value;
         else if (name == "c_out") c_out = value;
         else if (name == "r_divider") r_divider = value;
-        else if (name == "divider_ratio") divider_ratio = value;
         else if (name == "vref") vref = value;
         else if (name == "ea_tail") ea_tail = value;
         else if (name == "ea_gm") ea_gm = value;
@@ -252,6 +258,7 @@ module colza_ldo #(
         int row;
         int column;
         int table_entries;
+        int ratio_entries;
         int line_number;
         bit in_table;
         string line;
@@ -263,6 +270,7 @@ module colza_ldo #(
         if (handle == 0)
             $fatal(1, "colza_ldo: cannot open parameter file %s", path);
         table_entries = 0;
+        ratio_entries = 0;
         line_number = 0;
         while ($fgets(line, handle) != 0) begin
             line_number++;
@@ -282,12 +290,19 @@ module colza_ldo #(
                 table_entries++;
             end else if (!set_value(name, value)) begin
                 $fatal(1, "colza_ldo: %s line %0d: unknown parameter %s", path, line_number, name);
+            end else if (name.len() > 14 && name.substr(0, 13) == "divider_ratio_") begin
+                ratio_entries++;
             end
         end
         $fclose(handle);
         if (table_entries != 0 && table_entries != VSG_POINTS * VSD_POINTS)
             $fatal(1, "colza_ldo: %s holds %0d of the %0d pass table entries", path, table_entries,
                    VSG_POINTS * VSD_POINTS);
+        if (ratio_entries != 0 && ratio_entries != TRIM_CODES)
+            $fatal(1, "colza_ldo: %s holds %0d of the %0d divider ratios", path, ratio_entries, TRIM_CODES);
+        for (int code = 0; code < TRIM_CODES; code++)
+            if (divider_ratio[code] <= 0.0 || divider_ratio[code] >= 1.0)
+                $fatal(1, "colza_ldo: divider_ratio_%0d is %g, outside 0 to 1", code, divider_ratio[code]);
         if (step_ns <= 0.0)
             $fatal(1, "colza_ldo: step_ns must be positive");
     endtask
@@ -328,7 +343,7 @@ module colza_ldo #(
         real id;
         real d_vsg;
         real d_vsd;
-        vout = vref / divider_ratio;
+        vout = vref / divider_ratio[trim];
         low = 0.0;
         high = 2.0;
         repeat (60) begin
@@ -391,6 +406,8 @@ module colza_ldo #(
 
         now = $realtime * 1.0e-9;
         dt = step_ns * 1.0e-9;
+        if (en === 1'b1 && $isunknown(trim))
+            $fatal(1, "colza_ldo: trim code %b is not a code", trim);
 
         // enable and soft-start
         if (!started) begin
@@ -416,7 +433,7 @@ module colza_ldo #(
         pass_current(vin - gate, vin - vout, id, d_vsg, d_vsd);
 
         // error amplifier
-        fb = divider_ratio * vout;
+        fb = divider_ratio[trim] * vout;
         half = 0.5 * ea_tail * (1.0 + $tanh((fb - vref_internal) * ea_gm / ea_tail));
         side_a = half;
         side_b = ea_tail - half;
@@ -516,6 +533,9 @@ module colza_ldo #(
         for (int i = 0; i < VSG_POINTS; i++)
             for (int j = 0; j < VSD_POINTS; j++)
                 pass_id[i][j] = default_pass_current(i * VSG_STEP, j * VSD_STEP);
+        // code 8 is the string's middle, and a segment is 0.55% of a half
+        for (int code = 0; code < TRIM_CODES; code++)
+            divider_ratio[code] = 0.5 * (1.0 + 0.0055 * (8 - code));
         if ($value$plusargs("colza_params=%s", path))
             load_parameters(path);
 

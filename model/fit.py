@@ -13,6 +13,11 @@ VSD_STEP = 0.05
 DIVIDER_CHECK_VOLTAGE = 1.2
 SPLIT = 4.0
 
+TRIM_CODES = 16
+NOMINAL_CODE = 8
+# plausible span of one code's step in vout, wider than any corner
+TRIM_STEP_RANGE = (0.003, 0.009)
+
 
 class FitError(Exception):
     pass
@@ -111,6 +116,42 @@ def gate_for_current(table, vin, vout, current):
         else:
             high = middle
     return vin - 0.5 * (low + high)
+
+
+# trim divider
+
+def fit_trim_ratios(rows):
+    """Divider ratio fb / vout of each trim code from a vout sweep.
+
+    rows holds vout, then fb at codes 0 to 15. Each ratio is the least-squares
+    slope through the origin, and the codes must raise vout in steps within
+    TRIM_STEP_RANGE, code 8 near a half.
+    """
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != TRIM_CODES + 1:
+        raise FitError(f"trim sweep: expected vout and {TRIM_CODES} fb columns")
+    if rows.shape[0] < 3:
+        raise FitError("trim sweep: fewer than three vout points")
+    if not np.all(np.isfinite(rows)):
+        raise FitError("trim sweep: value not finite")
+    vout = rows[:, 0]
+    fb = rows[:, 1:]
+    if np.min(vout) <= 0.0 or np.ptp(vout) < 0.05:
+        raise FitError("trim sweep: vout does not span 50 mV above ground")
+
+    ratios = fb.T @ vout / float(vout @ vout)
+    if not 0.45 < ratios[NOMINAL_CODE] < 0.55:
+        raise FitError(f"trim sweep: code {NOMINAL_CODE} ratio {ratios[NOMINAL_CODE]:.4f}, not near a half")
+    steps = ratios[:-1] / ratios[1:] - 1.0
+    for code, step in enumerate(steps):
+        if not TRIM_STEP_RANGE[0] <= step <= TRIM_STEP_RANGE[1]:
+            raise FitError(f"trim sweep: code {code} to {code + 1} moves vout {100 * step:.3f}%")
+
+    # a code that changes within the sweep leaves a residual of up to a step
+    residual = np.max(np.abs(fb - np.outer(vout, ratios)) / np.outer(vout, ratios))
+    if residual > 0.1 * TRIM_STEP_RANGE[0]:
+        raise FitError(f"trim sweep: fb departs {100 * residual:.3f}% from a fixed ratio")
+    return [float(ratio) for ratio in ratios]
 
 
 # error amplifier

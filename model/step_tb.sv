@@ -12,6 +12,7 @@ module step_tb;
     logic check = 1'b0;
     logic clear = 1'b0;
     logic [4:0] fire = 5'b0;
+    logic [3:0] trim = 4'd8;
     real vout;
     real gate;
     logic uv_flag;
@@ -45,8 +46,11 @@ module step_tb;
     initial begin
         string path;
         int handle;
+        int code;
 
         iload = load_at(0.0);
+        if ($value$plusargs("trim=%d", code))
+            trim = code[3:0];
         if (!$value$plusargs("vin=%f", vin))
             vin = 1.8;
         void'($value$plusargs("stop_us=%f", stop_us));

@@ -6,6 +6,14 @@ module colza_seq_model_tb;
     localparam time RUN_TIME = 16600;
     localparam time POWER_UP_TIME = 40000;
     localparam int TIMEOUT_CYCLES = 400;
+    localparam time TRIM_SETTLE_TIME = 4000;
+
+    // untrimmed window within the trim's reach
+    localparam real UNTRIMMED_LOW = 1.15;
+    localparam real UNTRIMMED_HIGH = 1.25;
+
+    // trimmed error, a little over half a step
+    localparam real TRIMMED_ERROR = 0.004;
 
     // domain load beside the test sink
     localparam real DOMAIN_LOAD = 1.0e-3;
@@ -19,6 +27,7 @@ module colza_seq_model_tb;
     real iload = DOMAIN_LOAD;
     real vout;
     real gate;
+    logic [3:0] trim = 4'd8;
 
     logic uv_flag;
     logic ov_flag;
@@ -72,12 +81,49 @@ module colza_seq_model_tb;
     task automatic power_up;
         en = 1'b1;
         #POWER_UP_TIME;
-        if (vout < 1.17 || vout > 1.23)
-            fail($sformatf("vout %.3f V after power-up", vout));
+        if (vout < UNTRIMMED_LOW || vout > UNTRIMMED_HIGH)
+            fail($sformatf("vout %.3f V after power-up at code %0d", vout, trim));
         powered = 1'b1;
         @(negedge clk);
         rst_n = 1'b1;
         #(2 * CLOCK_PERIOD);
+    endtask
+
+    function automatic real distance(input real level);
+        return level > 1.2 ? level - 1.2 : 1.2 - level;
+    endfunction
+
+    // From code 8 the code walks a step at a time while vout comes nearer 1.2 V, as on the
+    // tester. Single steps keep each move of vout to 0.55%, because a jump from code 8 to 0
+    // set the release_overshoot part running away before its test.
+    task automatic trim_output;
+        int code;
+        int moved;
+        real error;
+        real best_error;
+
+        code = 8;
+        trim = 4'd8;
+        #TRIM_SETTLE_TIME;
+        best_error = distance(vout);
+        moved = 0;
+        for (int direction = 1; direction >= -1 && moved == 0; direction -= 2) begin
+            while (code + direction >= 0 && code + direction <= 15) begin
+                trim = 4'(code + direction);
+                #TRIM_SETTLE_TIME;
+                error = distance(vout);
+                if (error >= best_error)
+                    break;
+                code += direction;
+                best_error = error;
+                moved++;
+            end
+            trim = 4'(code);
+            #TRIM_SETTLE_TIME;
+        end
+        $display("trim code %0d, vout %.4f V", code, vout);
+        if (distance(vout) > TRIMMED_ERROR)
+            fail($sformatf("vout %.4f V at the trimmed code %0d", vout, code));
     endtask
 
     task automatic pulse_start;
@@ -106,15 +152,37 @@ module colza_seq_model_tb;
             fail("test outputs still high after done");
     endtask
 
-    // one test run on a part
+    // one test run on a trimmed part
     task automatic single_run(bit expected);
         power_up();
+        trim_output();
         pulse_start();
         expect_verdict(expected);
     endtask
 
+    // The marginal part has vref 2.5% low, no detector pull on the gate and vout, and the down
+    // boost's gain cut from 115 to 45, which gives the model a test dip of 185 to 190 mV. That lies
+    // inside both margins to the fixed thr_lo: from 1.170 V at code 8 vout falls to 0.985 V and
+    // reads fail, and from 1.203 V at the trimmed code 13 it stays near 1.014 V and reads pass.
+    // The gain sits mid-band, because 40 and 55 both held while 35 and 60 each lost one verdict.
+    task automatic marginal_run;
+        power_up();
+        pulse_start();
+        expect_verdict(1'b0);
+        if (uv_flag !== 1'b1 || ov_flag !== 1'b0 || fired !== 1'b1)
+            fail($sformatf("untrimmed flags uv %b, ov %b, fired %b, expected the dip on uv_flag alone",
+                           uv_flag, ov_flag, fired));
+        $display("untrimmed: vout from %.3f to %.3f V", vout_low, vout_high);
+        vout_low = 10.0;
+        vout_high = -10.0;
+        trim_output();
+        pulse_start();
+        expect_verdict(1'b1);
+    endtask
+
     task automatic stuck_flag_run;
         power_up();
+        trim_output();
         pulse_start();
         @(negedge check);
         #(2 * CLOCK_PERIOD);
@@ -128,6 +196,7 @@ module colza_seq_model_tb;
 
     task automatic reset_mid_run;
         power_up();
+        trim_output();
         pulse_start();
         @(posedge fire[4]);
         #2030;
@@ -150,6 +219,7 @@ module colza_seq_model_tb;
         time started;
 
         power_up();
+        trim_output();
         pulse_start();
         started = $time;
         #3000;
@@ -178,6 +248,7 @@ module colza_seq_model_tb;
         case (case_name)
             "good_part": single_run(1'b1);
             "slow_part": single_run(1'b0);
+            "marginal_part": marginal_run();
             "release_overshoot": single_run(1'b0);
             "dead_comparator": begin
                 force uv_flag = 1'b0;

@@ -124,6 +124,106 @@ def test_gate_for_current():
     assert gate == pytest.approx(1.8 - vsg, abs=2e-3)
 
 
+# trim divider
+
+DESIGN_RATIOS = 0.5 * (1.0 + 0.0055 * (8 - np.arange(16)))
+
+
+def trim_rows(ratios=DESIGN_RATIOS):
+    vout = np.arange(1.1, 1.3001, 0.02)
+    return np.column_stack([vout, np.outer(vout, ratios)])
+
+
+def write_rows(path, rows):
+    header = "v-sweep " + " ".join(f"v(fb{code})" for code in range(rows.shape[1] - 1))
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_trim_ratios_known_answer(tmp_path):
+    path = tmp_path / "trim_fb.txt"
+    write_rows(path, trim_rows())
+    ratios = fit.fit_trim_ratios(fit.read_columns(path, fit.TRIM_CODES + 1))
+    assert np.allclose(ratios, DESIGN_RATIOS, rtol=1e-8, atol=0.0)
+    assert ratios[0] == pytest.approx(0.522, rel=1e-8)
+    assert ratios[8] == pytest.approx(0.5, rel=1e-8)
+    assert ratios[15] == pytest.approx(0.48075, rel=1e-8)
+
+
+def test_trim_ratios_follow_unequal_steps():
+    steps = np.array([0.0052, 0.0058] * 8)[:15]
+    ratios = 0.5 * np.concatenate([[1.0], np.cumprod(1.0 / (1.0 + steps))])
+    ratios *= 0.5 / ratios[8]
+    fitted = fit.fit_trim_ratios(trim_rows(ratios))
+    assert np.allclose(fitted, ratios, rtol=1e-8, atol=0.0)
+    assert fitted[0] / fitted[1] - 1.0 == pytest.approx(0.0052, rel=1e-6)
+    assert fitted[1] / fitted[2] - 1.0 == pytest.approx(0.0058, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_trim_ratios_a_factor_of_two_raises(scale):
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows(scale * DESIGN_RATIOS))
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_trim_step_a_factor_of_two_raises(scale):
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows(0.5 * (1.0 + scale * 0.0055 * (8 - np.arange(16)))))
+
+
+def test_trim_codes_in_reverse_order_raise():
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows(DESIGN_RATIOS[::-1]))
+
+
+def test_trim_bits_swapped_raise():
+    # trim0 read as the most significant bit
+    order = [int(f"{code:04b}"[::-1], 2) for code in range(16)]
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows(DESIGN_RATIOS[order]))
+
+
+def test_trim_latch_flip_within_the_sweep_raises():
+    rows = trim_rows()
+    rows[6:, 1 + 4] = rows[6:, 0] * DESIGN_RATIOS[5]
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(rows)
+
+
+def test_trim_codes_moving_together_within_the_sweep_raise():
+    rows = trim_rows()
+    rows[6:, 1:] *= 1.0 - 0.0055
+    with pytest.raises(fit.FitError, match="fixed ratio"):
+        fit.fit_trim_ratios(rows)
+    rows = trim_rows()
+    rows[6:, 1:] *= 1.0 - 0.0002
+    assert np.allclose(fit.fit_trim_ratios(rows), DESIGN_RATIOS, rtol=2e-4, atol=0.0)
+
+
+def test_trim_sweep_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_columns(tmp_path / "trim_fb.txt", fit.TRIM_CODES + 1)
+    path = tmp_path / "garbled.txt"
+    write_rows(path, trim_rows())
+    lines = path.read_text().split("\n")
+    lines[3] = lines[3].replace("e-01", "e-O1", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(fit.FitError):
+        fit.read_columns(path, fit.TRIM_CODES + 1)
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows()[:, :-1])
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(trim_rows()[:2])
+    rows = trim_rows()
+    rows[3, 9] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(rows)
+    rows = trim_rows()
+    rows[:, 0] = 1.2
+    with pytest.raises(fit.FitError):
+        fit.fit_trim_ratios(rows)
+
+
 # error amplifier
 
 EA = dict(tail=2.2e-6, gm=26e-6, rout=40e6, rest_gate=1.0, down_gain=110.0, down_limit=55e-6,

@@ -60,8 +60,21 @@ def test_dip_detector_off_makes_a_slow_part(verilator_binary, tmp_path):
     assert undershoot(wave) > 1.5 * normal
 
 
+def test_trim_code_sets_the_output(verilator_binary, tmp_path):
+    levels = {}
+    for code in (0, 8, 13, 15):
+        result, wave = run(verilator_binary, tmp_path, f"+trim={code}", "+stop_us=2")
+        assert result.returncode == 0, result.stdout
+        time, vout = bench.step_metrics.read_wave(wave)
+        levels[code] = float(np.mean(vout[time > 1.5e-6]))
+    assert levels[8] == pytest.approx(1.2, abs=0.002)
+    assert levels[0] == pytest.approx(0.6 / 0.522, abs=0.002)
+    assert levels[13] == pytest.approx(0.6 / 0.48625, abs=0.002)
+    assert levels[15] == pytest.approx(0.6 / 0.48075, abs=0.002)
+
+
 @pytest.mark.parametrize("case", ["garbled_value.txt", "unknown_name.txt", "extra_word.txt", "short_table.txt",
-                                  "missing.txt"])
+                                  "missing.txt", "partial_ratios.txt", "ratio_above_one.txt"])
 def test_bad_parameter_file_is_fatal(verilator_binary, tmp_path, case):
     result, _ = run(verilator_binary, tmp_path, f"+colza_params={CASES / case}")
     assert result.returncode != 0

@@ -16,9 +16,7 @@ set num_threads=1
 set wr_vecnames
 op
 let divider_current = i(vdivider)
-let fb_voltage = v(fb)
 echo "fit divider_current = $&divider_current"
-echo "fit fb_voltage = $&fb_voltage"
 
 * port capacitances at 1 MHz, one port driven at a time
 alter @vsg[acmag] = 1
