@@ -9,7 +9,7 @@ SIM_JOBS ?= 2
 # written only once every corner has run, so that detector-loop never reads a partial sweep
 VALUES_LOG := build/sweeps/fda_values.log
 
-.PHONY: all setup cosim step sim test unit signoff pending plot mismatch crossings supply-edges fda-values clean
+.PHONY: all setup cosim step sim test unit signoff pending plot mismatch trim-mismatch crossings supply-edges fda-values clean
 
 all: cosim gds
 
@@ -44,8 +44,14 @@ CROSSINGS := slow_hot fast_low_hot fast_high_cold slow_bcs fast_wcs
 
 mismatch: cosim gds
 	mkdir -p build/sweeps
-	signoff sim $(CONFIG) step loop testcell testmode accuracy --corner slow_cold --samples $(MISMATCH_SAMPLES) \
+	signoff sim $(CONFIG) step loop testcell testmode accuracy trim --corner slow_cold --samples $(MISMATCH_SAMPLES) \
 		--out build/sweeps/mismatch | tee build/sweeps/mismatch.log
+
+# the trim search alone on the same samples, with each sample's codes and worst trimmed error
+trim-mismatch: setup
+	mkdir -p build/sweeps
+	signoff sim $(CONFIG) trim --corner slow_cold --samples $(MISMATCH_SAMPLES) --out build/sweeps/trim | tee build/sweeps/trim.log
+	grep -h "trim progress" build/sweeps/trim/spec/trim/*/command.log | sort -k6,6n | tee -a build/sweeps/trim.log
 
 crossings: cosim gds
 	mkdir -p build/sweeps

@@ -166,7 +166,8 @@ def figures(points):
 def progress(corner, seed, pairs):
     codes = " ".join(str(int(value)) for name, value in pairs if name.startswith("code_vref_"))
     worst = max(value for name, value in pairs if name == "trimmed_error_pct")
-    return (f"trim progress: corner {corner} sample {seed}: codes {codes} at vref "
+    sample = f"sample {seed}" if seed not in ("", "0") else "nominal"
+    return (f"trim progress: corner {corner} {sample}: codes {codes} at vref "
             f"{' '.join(f'{vref:g}' for vref in VREFS)} V, worst trimmed error {worst:.3f}%")
 
 
