@@ -20,7 +20,9 @@ current to the output.
 
 A test cell with a five-segment load sink, two window comparators and
 their flag latches lets the sequencer colza_seq check the load step on
-the tester and return one pass/fail bit. Every MOS device is sg13_hv,
+the tester and return one pass/fail bit. A 4-bit code moves the output
+in steps of about 0.55%, so that the tester can remove the reference's
+error and the regulator's own before the test. Every MOS device is sg13_hv,
 because every block sits on the input rail. colza_ea and colza_fda are
 drawn, and every figure below simulates them extracted from their
 layout unless it says otherwise.
@@ -32,10 +34,15 @@ Block diagram
 
      vref ──►┌────────────┐  gate   ┌──────────────┐ drain
      en ────►│  colza_ea  │────────►│  colza_pass  │──────┐
-             │ OTA, bias, │◄── fb ──│ PMOS, Cc,    │      │ vout
-             │ soft-start │         │ divider      │      ├──────► domain (200 pF)
-             └─────┬──────┘         └──────▲───────┘      │
-                   │ ibias                 │ gate         │
+             │ OTA, bias, │         │ PMOS, Cc     │      │ vout
+             │ soft-start │         └──────▲───────┘      ├──────► domain (200 pF)
+             └──▲──┬──────┘                │ gate         │
+             fb │  │ ibias                 │              │
+     trim0-3 ┌──┴──┼──────┐                │              │
+     range ─►│ colza_trim │◄───────────────┼──────────────┤
+             │ divider,   │                │              │
+             │ taps, tree │                │              │
+             └─────┼──────┘                │              │
              ┌─────▼──────┐  pull down/up  │              │
              │ colza_fda  │────────────────┘              │
              │ Cf, Cr,    │◄──────── sense ───────────────┤
@@ -111,6 +118,14 @@ Pins
      - output
      - vdig
      - set when the sink carried its full current
+   * - trim0 to trim3
+     - input
+     - vdig
+     - output trim code, trim0 the least significant, 8 (trim3 high) nominal
+   * - range
+     - input
+     - vdig
+     - load range, held low (range 0, the specified regulator)
 
 .. list-table:: colza_seq
    :header-rows: 1

@@ -665,3 +665,45 @@ that timing the default step ran without a stall at every corner at 1.6
 and 2.0 V, on ten mismatch samples and on the planted weak part, so the
 cap was dropped. The stall depends on where the clock edges fall, and a
 change of the deck's timing can bring it back.
+
+The deck's time step was capped by its 2 ns print step, and the cap is
+now 10 ns, which makes room in CI for the trim benches. At typical, 1.6 V the sink read 22.312 mA with a
+452.04 ns edge against 452.09 ns at 2 ns, and the part with xm20 at a
+tenth (schematic, fast_hot, 1.6 V) dipped to 0.95087 V against 0.95085 V
+and read fail both ways. The runs took 48 s instead of 80 s and 51 s
+instead of 75 s.
+
+Trim switch tree without a path to fb
+-------------------------------------
+
+Failure: the first accuracy run with colza_trim (slow_cold) printed no
+figure. vout sat at 1.444 V and fb at 0 V, with code 8's tap at 0.72 V.
+
+Cause: the switch tree's instances were written with drain, source and
+gate in that order, while sg13_hv_nmos takes drain, gate, source and
+bulk. Every switch had its gate on a tree node and no level of the tree
+conducted.
+
+Fix: the pin order is corrected. The deck's alive check (vout within 10%
+of 1.2 V) kept the dead circuit from printing a figure.
+
+Trim search restarted its operating point at every code
+-------------------------------------------------------
+
+Failure: the first trim deck, a dc sweep of vref for each of the 16 codes
+at each temperature, took 165 s a run at typical. Each of its 48
+analyses began with dynamic gmin stepping, about 3 s apiece.
+
+Cause: each analysis in ngspice finds its first operating point from
+scratch, and the level shifters of colza_trim are latches. A new code
+flips them, and Newton from the neighbouring point often cannot follow a
+latch through its regenerative state.
+
+Fix: one two-source dc sweep a temperature, vref inner and the code
+outer, with the code set from a stepped source by behavioural bit
+sources as a tester would set the pins. A run takes 43 s at typical and
+62 s at slow_cold, with ten restarts over the three sweeps. The code
+inner took 133 s with 26 restarts. Stepping the code in Gray order, so
+that one shifter changes a step, gave the same ten restarts with vref
+inner and 26 with the code inner, and is kept because it changes the
+fewest latches.

@@ -23,10 +23,15 @@ and every row simulates them extracted.
 ```
   vref ──►┌────────────┐  gate   ┌──────────────┐ drain
   en ────►│  colza_ea  │────────►│  colza_pass  │──────┐
-          │ OTA, bias, │◄── fb ──│ PMOS, Cc,    │◄─────┤ vout
-          │ soft-start │         │ rhigh divider│      ├─────────────► domain (200 pF)
-          └─────┬──────┘         └──────▲───────┘      │
-                │ ibias                 │ gate          │
+          │ OTA, bias, │         │ PMOS, Cc     │      │ vout
+          │ soft-start │         └──────▲───────┘      ├─────────────► domain (200 pF)
+          └──▲──┬──────┘                │ gate          │
+          fb │  │ ibias                 │               │
+  trim0-3 ┌──┴──┼──────┐                │               │
+  range ─►│ colza_trim │◄───────────────┼───────────────┤
+          │ divider,   │                │               │
+          │ taps, tree │                │               │
+          └─────┼──────┘                │               │
           ┌─────▼──────┐  pull down/up  │               │
           │ colza_fda  │────────────────┘               │
           │ Cf, Cr,    │◄──────── sense ───────────────┤
@@ -41,17 +46,18 @@ and every row simulates them extracted.
 |---|---|---|
 | colza_ea | cells/colza_ea.sp | vin vss en vref fb gate ibias en_hv |
 | colza_fda | cells/colza_fda.sp | vin vss vout inject gate ibias en_hv |
-| colza_pass | cells/colza_pass.sp | vin vss vout drain gate fb |
+| colza_pass | cells/colza_pass.sp | vin vss vout drain gate |
+| colza_trim | cells/colza_trim.sp | vin vss vdig vout fb trim0 trim1 trim2 trim3 range range_hv |
 | colza_test | cells/colza_test.sp | vin vss vdig vout vref thr_lo thr_hi test_en check fire0 fire1 fire2 fire3 fire4 clear uv_flag ov_flag fired |
-| colza_ldo | cells/colza_ldo.sp | vin vss vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired |
+| colza_ldo | cells/colza_ldo.sp | vin vss vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi uv_flag ov_flag fired trim0 trim1 trim2 trim3 range |
 | colza_seq | rtl/colza_seq.sv | clk rst_n start uv_flag ov_flag fired, test_en check clear fire[4:0] done pass |
 
-colza_ldo only wires the four analog cells. en_hv is the enable shifted
+colza_ldo only wires the five analog cells. en_hv is the enable shifted
 up to vin inside colza_ea, which the detector's clamp takes directly. The pass drain and the
 detector's injection output have ports of their own, joined to vout in
 colza_ldo, so that the loop bench can open the loop between the drivers
 and the sensing side. The loop bench also opens it at fb, between the
-divider and the error amplifier. fire0 to fire4 each switch one fifth of
+trim's switch tree and the error amplifier. fire0 to fire4 each switch one fifth of
 the test sink. The sequencer raises fire[k] k clock periods after fire[0]
 and drops it k periods after fire[0] falls, so both edges of the sink
 take about 430 to 450 ns whatever the corner. The fire shifters and the
@@ -75,6 +81,29 @@ falls at every corner and at -40 and 85 C (disable bench, row
 disable_gate). With en high from power-up the output rises with the
 soft-start, and the detector is armed once the soft-start has passed the
 reference.
+
+## Output trim
+
+colza_trim holds the feedback divider, 48.6 kOhm of rhigh from vout to
+vss. Its middle is a string of 16 equal segments of 134 ohm, about 0.55%
+of a half, and a tree of nMOS switches, one level a trim bit, joins one
+tap to fb. Code 8 is the middle tap and gives 1.2 V. Each code step moves
+the output by 0.52 to 0.60%, code 0 sits 4.1 to 4.4% below code 8 and
+code 15 3.9 to 4.2% above it, at every corner. The switches carry only
+the error amplifier's gate current, and their gates swing to vin, so the
+tree adds no error. The bits are level-shifted from vdig to vin by
+static shifters that draw nothing at rest. The tester sets the code
+that brings vout nearest 1.2 V at 27 C under 20 mA, which also removes the
+reference's error, and then runs the test mode on the trimmed output.
+
+| Pin | Domain | Function |
+|---|---|---|
+| trim0 to trim3 | vdig | trim code, trim0 the least significant, 8 (trim3 high) nominal |
+| range | vdig | load range, held low: range 0 is the specified regulator |
+
+range is shifted to vin as range_hv inside colza_trim, and nothing else
+takes it yet. Every bench ties range low and, except the trim benches,
+sets code 8.
 
 ## Results
 
