@@ -52,7 +52,8 @@ rfire4 fire4_src fire4 1k
 .control
 set num_threads=1
 save v(vout) v(ibias) i(vtest_sink)
-tran 2n 26u
+* a 5 ns step cap moves both dips by under 0.5 mV and each ratio by under 0.002 from 2 ns, in 60% of the time
+tran 5n 26u
 
 * operating point before each step
 meas tran spec_pre avg v(vout) from=1.5u to=2u

@@ -51,7 +51,8 @@ cfired fired 0 20f
 .control
 set num_threads=1
 save i(vsupply) i(vout_source) v(uv_flag) v(ov_flag) v(fired) v(vout) v(xdut.ref_node)
-tran 2n 19.5u
+* a 5 ns step cap reads the sink's level and edges and the flags as 2 ns does
+tran 5n 19.5u
 
 let supply_ua = -1e6 * i(vsupply)
 let sink_ma = -1e3 * i(vout_source)

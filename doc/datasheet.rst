@@ -416,21 +416,24 @@ Real-number model
 model/colza_ldo.sv is a real-number SystemVerilog model of the whole
 regulator for chip simulation. It runs in Verilator and Icarus on a fixed
 0.1 ns step. Its ports are those of colza_ldo, with vin, vout and the
-gate as real values, the load current as a real input, and the reference
-and thresholds as parameters. The error amplifier is a tanh transconductance with its
+gate as real values, the load current as a real input, the trim code as
+a 4-bit input, and the reference and thresholds as parameters. range is
+not modelled, so the model covers range 0. The error amplifier is a tanh transconductance with its
 output resistance and the two slew-boost currents, the pass device a
 table of drain current against gate and drain voltage, and each detector
 a high-pass at its coupling capacitor, an exponential detector with a
 dead zone and a turn-on charge, and a mirror pole that drives the gate
-and vout. Cc, the gate capacitance, the divider and the load complete the
-output node. The test cell's five sink segments, window comparators and
+and vout. Cc, the gate capacitance, the divider, whose ratio is the
+code's own, and the load complete the output node. The test cell's five sink segments, window comparators and
 flag latches are behavioural, with the circuit's design values.
 
 The model bench (``model`` in signoff/colza_rail.toml, model/bench.py)
 fits every parameter at each corner from short block decks on the same
 netlist that sign-off simulates, so colza_ea and colza_fda are extracted.
-It then runs the model and the whole transistor circuit on the 0.1 to
-20 mA step and compares the undershoot. No parameter file is kept
+The 16 divider ratios come from one colza_trim instance a code, each with
+its pins tied and vout swept from 1.1 to 1.3 V, so that no shifter's state
+carries from one code to the next. It then runs the model and the whole transistor circuit on the 0.1 to
+20 mA step at code 8 and compares the undershoot. No parameter file is kept
 between runs.
 
 .. list-table::
@@ -575,13 +578,25 @@ Gm, which lets vout cross thr_lo during the fire step or thr_hi during
 the hold. The dead sink has no sink current. The others force a flag at
 the model's output or drive reset and start.
 
+Every case trims the output before its test, as the tester does. From
+code 8 the bench steps one code at a time while vout comes nearer 1.2 V,
+and the trimmed vout must lie within 4 mV of 1.2 V. good_part has vref
+2.5% low and trims to code 13, and second_start has it 2.5% high and
+trims to code 3. marginal_part shows why the trim comes first. It has
+vref 2.5% low, no detector pull and the down boost's gain cut from 115
+to 45. At code 8 its output starts near 1.17 V, falls to 0.985 V in the
+fire step and reads fail on uv_flag alone, and trimmed to code 13 the
+same part stays above 1.014 V and reads pass.
+
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Expected verdict
    * - good_part
-     - pass
+     - pass, trimmed from vref 2.5% low
+   * - marginal_part
+     - fail at code 8 (uv_flag), pass trimmed to code 13
    * - slow_part
      - fail (uv_flag during the fire step)
    * - release_overshoot

@@ -77,3 +77,44 @@ The test sink's level is the tightest figure: its lowest sample is
 0.9% above the 20 mA floor. The undershoot's worst sample is 30 mV
 inside its limit, and the ring ratio after the release stays under the
 0.13 budget in every sample.
+
+Trim
+----
+
+``make trim-mismatch`` ran the trim bench on 50 fixed-seed samples at
+slow_cold and 1.6 V, with colza_ea and colza_fda extracted and colza_trim
+as schematic. The bench sets its own temperatures, so each sample is one
+run: the code search at 27 C for vref 0.585, 0.6 and 0.615 V under
+20 mA, and the found codes held at -40 and 85 C. No sample failed a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Range over 50 samples
+     - Worst sample
+   * - trim_step_mismatch
+     - 0.25 to 0.75%
+     - 0.505 to 0.592%
+     - sample 35 (largest step)
+   * - trim_range_low_mismatch
+     - at least 4.0%
+     - 4.126 to 4.238%
+     - sample 40
+   * - trim_range_high_mismatch
+     - at least 3.5%
+     - 3.922 to 4.031%
+     - sample 9
+   * - trimmed_accuracy_mismatch
+     - at most 0.5%
+     - 0.001 to 0.288%
+     - sample 48, vref 0.6 V, 85 C
+
+Untrimmed, at code 8 and vref 0.6 V, the samples lie 0.004 to 0.753% from
+1.2 V at 27 C. The search picks code 8 for 33 samples at vref 0.6 V, 7
+for eight and 9 for nine, 11 to 14 at 0.585 V and 2 to 5 at 0.615 V. With
+the code held, no sample's output moves by more than 0.46 mV between
+27 C and either -40 or 85 C, so the trimmed error is almost all the
+half step that the code cannot resolve. The worst sample sits 3.45 mV
+from 1.2 V against the 6 mV limit.

@@ -707,3 +707,29 @@ inner took 133 s with 26 restarts. Stepping the code in Gray order, so
 that one shifter changes a step, gave the same ten restarts with vref
 inner and 26 with the code inner, and is kept because it changes the
 fewest latches.
+
+Run time grown by the trim
+--------------------------
+
+Failure: the first whole CI run with colza_trim took 35 min 34 s and
+214 CPU-minutes on 8 cores, against about 30 min and 180 CPU-minutes.
+
+Cause: every bench simulates colza_trim. Its 78 MOS devices and 18
+rhigh segments raised the time of each run by about a third (the step
+at typical, 85 C on the schematic took 37.6 s against 28.1 s without the
+cell, and 30.8 s with the resistor string alone). The trim bench took
+about 105 s a run on the loaded machine, 13 runs in all.
+
+Fix: the shifters' latches drive the switch gates directly, without
+their output inverters (62 MOS devices, 35.6 s on the same step). The
+solver is KLU, which gave the same figures about 7% sooner. The line,
+test-cell, trim-change and severity decks cap their time step at 5 ns
+instead of 2 ns; the line, test-cell and trim-change figures moved by
+under 0.1 mV and 3 ns, the severity ratios by under 0.002. The trim
+deck holds only the three chosen codes at -40 and 85 C, and CI takes
+five trim samples, with 50 in make trim-mismatch. A 5 ns cap on the step
+deck moved its ring ratio at fast_hot, 85 C from 0.052 to 0.063, so the
+step and step_zero decks keep 2 ns. Raising the test-mode cap from 10 to
+20 ns saved 4%, and a sine clock without edge breakpoints saved 15 to
+27% but moved the sink's edge by 4 ns, because the bridge sees a clock
+crossing only at the next time point; neither was kept.

@@ -3,7 +3,9 @@
 
 At 27 C it sets each of the 16 codes and sweeps vref over 0.585, 0.6 and
 0.615 V under 20 mA, and picks for each vref the code that brings vout
-nearest 1.2 V. It then holds those codes at -40 and 85 C. The corner sets
+nearest 1.2 V (the deck picks it, and the script picks it again from the
+printed points and requires the same code). It then holds those codes
+at -40 and 85 C. The corner sets
 the process and the input voltage. One ngspice run does it all, so the
 sample's mismatch stays the same throughout. It prints as 'name = number':
 
@@ -54,7 +56,7 @@ def bits(code):
 
 
 def deck(header, netlist, vdig, vdd):
-    """The whole search as one deck: every code at 27 C, then the hold temperatures."""
+    """The whole search as one deck: every code at 27 C, then the chosen codes at the hold temperatures."""
     lines = [
         "colza-rail trim search, one sample",
         f".include {header}",
@@ -89,21 +91,44 @@ def deck(header, netlist, vdig, vdd):
         ".control",
         "set num_threads=1",
     ]
-    # vref inner: three points a code
-    for temp in (SEARCH_TEMP, *HOLD_TEMPS):
-        lines += [f"option temp={temp}",
-                  f"dc vref {VREFS[0]} {VREFS[-1] + 0.001:.4f} {VREFS[1] - VREFS[0]:.4f} vstep 0 15 1",
-                  "let vout_points = v(vout)", "let ibias_points = v(xdut.ibias)",
-                  "let code_points = v(code)", "let vref_points = v(vref_src)",
-                  "let index = 0",
-                  "while index < length(vout_points)",
+    # every code at 27 C, vref inner: point index = step * 3 + vref index
+    lines += [f"option temp={SEARCH_TEMP}",
+              f"dc vref {VREFS[0]} {VREFS[-1] + 0.001:.4f} {VREFS[1] - VREFS[0]:.4f} vstep 0 15 1",
+              "let vout_points = v(vout)", "let ibias_points = v(xdut.ibias)",
+              "let code_points = v(code)", "let vref_points = v(vref_src)",
+              "let index = 0",
+              "while index < length(vout_points)",
+              "  let code_now = code_points[index]",
+              "  let vref_now = vref_points[index]",
+              "  let vout_now = vout_points[index]",
+              "  let ibias_now = ibias_points[index]",
+              f'  echo "trim point code $&code_now temp {SEARCH_TEMP} vref $&vref_now vout $&vout_now ibias $&ibias_now"',
+              "  let index = index + 1",
+              "end"]
+
+    # for each vref the code nearest 1.2 V, of two equally near the lower
+    for position, vref in enumerate(VREFS):
+        lines += ["let best_step = -1", "let best_code = 99", "let best_error = 1e9", "let step_now = 0",
+                  "while step_now lt 16",
+                  f"  let index = step_now * {len(VREFS)} + {position}",
+                  f"  let error_now = abs(vout_points[index] - {TARGET})",
                   "  let code_now = code_points[index]",
-                  "  let vref_now = vref_points[index]",
-                  "  let vout_now = vout_points[index]",
-                  "  let ibias_now = ibias_points[index]",
-                  f'  echo "trim point code $&code_now temp {temp} vref $&vref_now vout $&vout_now ibias $&ibias_now"',
-                  "  let index = index + 1",
-                  "end"]
+                  "  if error_now lt best_error or (error_now eq best_error and code_now lt best_code)",
+                  "    let best_error = error_now",
+                  "    let best_code = code_now",
+                  "    let best_step = step_now",
+                  "  end",
+                  "  let step_now = step_now + 1",
+                  "end",
+                  f"set hold_step_{position} = $&best_step"]
+
+    # the chosen codes held at -40 and 85 C; each op makes a new plot, so the steps are kept as variables
+    for temp in HOLD_TEMPS:
+        lines.append(f"option temp={temp}")
+        for position, vref in enumerate(VREFS):
+            lines += [f"alter vref dc = {vref}", f"alter vstep dc = $hold_step_{position}", "op",
+                      "let code_now = v(code)", "let vout_now = v(vout)", "let ibias_now = v(xdut.ibias)",
+                      f'echo "trim point code $&code_now temp {temp} vref {vref} vout $&vout_now ibias $&ibias_now"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -124,11 +149,15 @@ def parse(text):
         if key in points:
             raise BenchError(f"point code {key[0]} temp {key[1]} vref {key[2]} printed twice")
         points[key] = (float(match[4]), float(match[5]))
-    for temp in (SEARCH_TEMP, *HOLD_TEMPS):
-        for code in CODES:
-            for vref in VREFS:
-                if (code, temp, vref) not in points:
-                    raise BenchError(f"no point for code {code} at {temp} C, vref {vref} V")
+    for code in CODES:
+        for vref in VREFS:
+            if (code, SEARCH_TEMP, vref) not in points:
+                raise BenchError(f"no point for code {code} at {SEARCH_TEMP} C, vref {vref} V")
+    for temp in HOLD_TEMPS:
+        for vref in VREFS:
+            held = [code for code in CODES if (code, temp, vref) in points]
+            if len(held) != 1:
+                raise BenchError(f"{len(held)} held codes at {temp} C, vref {vref} V, not one")
     return points
 
 
@@ -156,6 +185,8 @@ def figures(points):
         chosen[vref] = min(CODES, key=lambda code: (abs(points[(code, SEARCH_TEMP, vref)][0] - TARGET), code))
     for vref in VREFS:
         for temp in (HOLD_TEMPS[0], SEARCH_TEMP, HOLD_TEMPS[1]):
+            if (chosen[vref], temp, vref) not in points:
+                raise BenchError(f"code {chosen[vref]} is nearest 1.2 V at vref {vref} V, but another was held at {temp} C")
             vout = points[(chosen[vref], temp, vref)][0]
             out.append(("trimmed_error_pct", 100.0 * abs(vout - TARGET) / TARGET))
     for vref in VREFS:

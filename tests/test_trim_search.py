@@ -10,11 +10,24 @@ import trim_search  # noqa: E402
 TEMPS = (27, -40, 85)
 
 
-def linear_points(step=0.005, drift=None, bias=0.6):
-    """vout of an ideal trim: vref / 0.6 * 1.2 * (1 + step * (code - 8)), scaled by a drift a temperature."""
+def linear_points(step=0.005, drift=None, bias=0.6, held=None):
+    """vout of an ideal trim: vref / 0.6 * 1.2 * (1 + step * (code - 8)), scaled by a drift a temperature.
+
+    Every code at 27 C; at -40 and 85 C only the code held for each vref, by default the one nearest 1.2 V.
+    """
     drift = drift or {27: 1.0, -40: 1.001, 85: 0.998}
-    return {(code, temp, vref): (vref / 0.6 * 1.2 * (1 + step * (code - 8)) * drift[temp], bias)
-            for code in range(16) for temp in TEMPS for vref in trim_search.VREFS}
+
+    def vout(code, temp, vref):
+        return vref / 0.6 * 1.2 * (1 + step * (code - 8)) * drift[temp]
+
+    points = {(code, 27, vref): (vout(code, 27, vref), bias) for code in range(16) for vref in trim_search.VREFS}
+    for vref in trim_search.VREFS:
+        code = (held or {}).get(vref)
+        if code is None:
+            code = min(range(16), key=lambda c: abs(points[(c, 27, vref)][0] - 1.2))
+        for temp in (-40, 85):
+            points[(code, temp, vref)] = (vout(code, temp, vref), bias)
+    return points
 
 
 def lines(points):
@@ -63,11 +76,9 @@ def test_falling_code_gives_negative_steps():
 @pytest.mark.parametrize("above", [False, True])
 def test_nearest_code_on_either_side(above):
     # code 9 moved to just above or just below 1.2 V at vref 0.6, nearer than code 8 either way
-    points = linear_points()
-    for temp in TEMPS:
-        vout, bias = points[(9, temp, 0.6)]
-        points[(9, temp, 0.6)] = (1.2 + (0.0004 if above else -0.0004), bias)
-        points[(8, temp, 0.6)] = (1.2 + (-0.001 if above else 0.001), bias)
+    points = linear_points(held={0.6: 9})
+    points[(9, 27, 0.6)] = (1.2 + (0.0004 if above else -0.0004), 0.6)
+    points[(8, 27, 0.6)] = (1.2 + (-0.001 if above else 0.001), 0.6)
     figures = as_dict(trim_search.figures(points))
     assert figures["code_vref_600"] == [9.0]
     assert figures["trimmed_error_pct"][4] == pytest.approx(100 * 0.0004 / 1.2, abs=1e-6)
@@ -98,9 +109,26 @@ def test_dead_point_is_reported():
 
 def test_missing_point_fails():
     points = linear_points()
-    del points[(15, 85, 0.615)]
-    with pytest.raises(trim_search.BenchError, match="code 15 at 85 C"):
+    del points[(15, 27, 0.615)]
+    with pytest.raises(trim_search.BenchError, match="code 15 at 27 C"):
         trim_search.parse(lines(points))
+
+
+@pytest.mark.parametrize("extra", [0, 2])
+def test_hold_must_be_one_code(extra):
+    points = linear_points()
+    del points[(3, 85, 0.615)]
+    for code in range(extra):
+        points[(code, 85, 0.615)] = (1.2, 0.6)
+    with pytest.raises(trim_search.BenchError, match=f"{extra} held codes at 85 C, vref 0.615"):
+        trim_search.parse(lines(points))
+
+
+def test_hold_of_another_code_fails():
+    # the deck held code 4 at vref 0.615 V, while 3 is nearest at 27 C
+    points = trim_search.parse(lines(linear_points(held={0.615: 4})))
+    with pytest.raises(trim_search.BenchError, match="code 3 is nearest"):
+        trim_search.figures(points)
 
 
 def test_garbled_point_fails():
