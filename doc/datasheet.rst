@@ -215,8 +215,8 @@ the row is not run at 27 C), and the worst column the worst over the
 three corners and every temperature and input voltage that the row
 names. All come from the last ``signoff run signoff/colza_rail.toml``
 (``.ci/run``), with colza_ea and colza_fda extracted from their layout
-and colza_pass and colza_test as schematic. The high-band supply
-rejection misses its limit at fast_hot and at typical, 20 mA, -40 C, and
+and colza_pass, colza_trim and colza_test as schematic. The high-band
+supply rejection misses its limit at fast_hot and at typical, -40 C, and
 stands in signoff/pending.
 
 .. list-table::
@@ -254,18 +254,18 @@ stands in signoff/pending.
      - at most 3 us
    * - Supply step
      - 1.6 to 2.0 V in 1 us and back, 0.5 ohm source, 1 and 20 mA
-     - 44.9 to 66.0 mV
-     - 65.9 mV up, 68.9 mV down
+     - 44.8 to 66.0 mV
+     - 65.8 mV up, 69.0 mV down
      - at most 150 mV
    * - Settling after a supply step
      - either edge, to within 12 mV (1%)
-     - 0.71 to 1.59 us
-     - 1.95 us (slow_cold, 20 mA, 85 C)
+     - 0.70 to 1.58 us
+     - 1.93 us (slow_cold, 20 mA, 85 C)
      - at most 5 us
    * - Phase margin
      - 0, 1 and 20 mA, both loop breaks
-     - 63.8 deg (0 mA)
-     - 63.1 deg (slow_cold, 0 mA, 85 C)
+     - 63.7 deg (0 mA)
+     - 62.8 deg (slow_cold, 0 mA, 85 C)
      - at least 45 deg
    * - Start-up time
      - enable to 95% of 1.2 V, 20 mA
@@ -280,8 +280,28 @@ stands in signoff/pending.
    * - Output error, untrimmed
      - 20 mA, 1.6 V, slow corner, 50 mismatch samples at -40 and 85 C
      -
-     - 0.79% (85 C)
+     - 0.76% (85 C)
      - at most 3%
+   * - Trim step
+     - each of the 15 code steps, vref 0.6 V, 27 C, 20 mA
+     - 0.53 to 0.57%
+     - 0.52% (slow_cold), 0.59% (fast_hot)
+     - 0.25 to 0.75%
+   * - Trim range
+     - code 0 and code 15 against code 8, vref 0.6 V, 27 C, 20 mA
+     - -4.22%, +4.01%
+     - -4.12%, +3.91% (slow_cold)
+     - at least -4.0% and +3.5%
+   * - Output error, trimmed
+     - code found at 27 C and held at -40, 27 and 85 C, vref 0.585, 0.6 and 0.615 V, 20 mA; slow corner and 1.6 V with 5 mismatch samples
+     - 0.26%
+     - 0.27% (slow_cold, sample 4)
+     - at most 0.5%
+   * - Trim change
+     - code 7 to 8 and back under 20 mA, excursion beyond the new value or the wrong way
+     - 0.28 to 0.29 mV
+     - 0.51 mV (fast_hot, 85 C)
+     - at most 6 mV
    * - Supply rejection
      - 1 kHz, 20 mA, 1.8 V
      - 45.0 dB
@@ -289,13 +309,13 @@ stands in signoff/pending.
      - at least 40 dB
    * - Supply rejection, low band
      - 10 Hz to 100 kHz, 0.1 and 20 mA, -40, 27 and 85 C
-     - 6.4 dB
+     - 6.5 dB
      - 3.1 dB (slow_cold, 20 mA, 85 C)
      - at least 0 dB
    * - Supply rejection, high band
      - 100 kHz to 100 MHz, 0.1 and 20 mA, -40, 27 and 85 C
-     - -0.67 dB
-     - -0.96 dB (fast_hot, 0.1 mA, -40 C), missed
+     - -0.70 dB
+     - -0.97 dB (fast_hot, 0.1 mA, -40 C), missed
      - at least -0.7 dB
    * - Quiescent current
      - typical, 1.8 V, no load, test cell off
@@ -315,7 +335,7 @@ stands in signoff/pending.
    * - Test step against the specification's step
      - same part, undershoot and overshoot ratios, -40 and 85 C
      - 1.07, 1.18 (85 C)
-     - 1.031, 1.166 (slow_cold, 85 C)
+     - 1.028, 1.167 (slow_cold, 85 C)
      - at least 1.0
    * - Error amplifier DC gain
      -
@@ -324,13 +344,13 @@ stands in signoff/pending.
      - at least 46 dB
    * - Ring ratio after each edge
      - second peak over first, from the final value
-     - 0.106, 0.041 (85 C)
-     - 0.204 (fast_hot, 85 C), 0.053
+     - 0.106, 0.044 (85 C)
+     - 0.203 (fast_hot, 85 C), 0.056
      - at most 0.23
    * - Settling after each edge
      - from the end of the edge to within 12 mV (1%) of the final value
-     - 0.68, 0.52 us (85 C)
-     - 1.22, 0.60 us
+     - 0.67, 0.52 us (85 C)
+     - 1.21, 0.60 us
      - at most 3 us
    * - Detector rest current into vout
      -
@@ -350,7 +370,7 @@ stands in signoff/pending.
    * - Test sink edges
      - 10 to 90%, rise and fall
      - 458, 422 ns
-     - 412.8 to 463.9 ns
+     - 412.9 to 463.7 ns
      - 400 to 500 ns
    * - Test cell off current
      - test_en low
@@ -366,9 +386,10 @@ Schematic against extracted
 ---------------------------
 
 The same rows with every block as schematic (``signoff sim --schematic``
-on the same benches) differ from the extracted run by a few percent. The
-extracted layout adds wiring capacitance to the detector's sense nodes,
-which slows the dip mirror.
+on the same benches at the three corners, no mismatch samples) differ
+from the extracted run by a few percent. The extracted layout adds
+wiring capacitance to the detector's sense nodes, which slows the dip
+mirror. colza_trim is not drawn, so its rows barely move.
 
 .. list-table::
    :header-rows: 1
@@ -377,38 +398,208 @@ which slows the dip mirror.
      - Schematic
      - Extracted
    * - undershoot, worst
-     - 159.3 mV
-     - 164.1 mV
+     - 145.2 mV
+     - 158.7 mV
    * - undershoot, typical
-     - 130.5 mV
-     - 134.6 mV
+     - 117.9 mV
+     - 129.3 mV
    * - overshoot, worst
-     - 152.4 mV
-     - 158.4 mV
+     - 138.5 mV
+     - 146.1 mV
+   * - ring ratio after the dip, worst
+     - 0.052
+     - 0.203
    * - phase margin, worst
-     - 60.3 deg
-     - 59.6 deg
+     - 63.4 deg
+     - 62.8 deg
    * - start-up time, worst
-     - 13.3 us
-     - 15.0 us
-   * - output error, worst sample
-     - 0.82%
-     - 0.95%
+     - 13.4 us
+     - 15.1 us
    * - supply rejection, worst
+     - 42.5 dB
      - 42.7 dB
-     - 42.8 dB
+   * - high-band supply rejection, worst
+     - -0.76 dB
+     - -0.97 dB
+   * - trim step, least and greatest
+     - 0.518, 0.595%
+     - 0.518, 0.595%
+   * - trimmed error, worst
+     - 0.26%
+     - 0.26%
 
 Mismatch
 --------
 
 In the last ``signoff run`` (10 fixed-seed mismatch samples at each of
 -40 and 85 C, at the slow_cold corner and 1.6 V input, extracted, test
-mode 5 a temperature) every sample meets every row. The worst samples
-are an undershoot of 162.7 mV, an overshoot of 148.2 mV, a ring ratio of
-0.095 after the dip, a phase margin of 62.7 deg at 0 mA and a test sink
-of 20.24 mA. The 50-sample record of ``make mismatch`` in
-doc/mismatch.rst was made on the detector before its local rail and was
-not run again on this one.
+mode 5 a temperature, trim 5 samples) every sample meets every row. The
+worst samples are an undershoot of 162.8 mV, an overshoot of 148.4 mV, a
+ring ratio of 0.130 after the dip, a phase margin of 61.6 deg at 0 mA, a
+test sink of 20.24 mA and a trimmed error of 0.27%. The 50-sample record
+of ``make mismatch`` in doc/mismatch.rst was made on the detector before
+its local rail and was not run again on this one, except for the trim,
+whose 50 samples were run on the present circuit (``make
+trim-mismatch``).
+
+Output trim
+-----------
+
+colza_trim holds the feedback divider, 48.6 kOhm of rhigh from vout to
+vss. The middle of the string is 16 equal segments of 134 ohm, about
+0.55% of a half, between two halves of 23.25 kOhm (268 um2 each). A tree
+of nMOS switches, one level a trim bit and trim0 nearest the taps, joins
+code k's tap to fb, and code 8's tap is the middle of the string. The
+switches carry only the error amplifier's gate current, so their
+resistance adds no error, and their gates swing to vin, 1.0 V above fb
+at 1.6 V. Each bit has a static level shifter from vdig to vin whose
+latch drives the switch gates directly, so no current flows from vdig
+or vin at rest. The 4 pF feed-forward capacitor across the upper half
+sits on code 8's tap, ahead of the switches.
+
+The tester trims at 27 C under 20 mA: it sets the code that brings vout
+nearest 1.2 V, which removes the reference's error together with the
+regulator's own, and then runs the test mode on the trimmed output. The
+trim bench (``trim`` in signoff/colza_rail.toml, scripts/trim_search.py)
+does the same in one ngspice run a sample, so that the sample's mismatch
+stays fixed. At 27 C it sets each code for vref 0.585, 0.6 and 0.615 V
+and picks the nearest, then holds the chosen codes at -40 and 85 C. The
+corner sets the process and the input. Every figure in this section is
+from the last ``signoff run`` (``.ci/run``), with colza_ea and colza_fda
+extracted and colza_trim as schematic, unless it names
+``make trim-mismatch``.
+
+.. list-table:: output against code, vref 0.6 V, 27 C, 20 mA, no mismatch
+   :header-rows: 1
+
+   * - Code
+     - vout, typical
+     - from code 8, typical
+     - from code 8, slow_cold
+     - from code 8, fast_hot
+   * - 0
+     - 1.1493 V
+     - -4.22%
+     - -4.12%
+     - -4.37%
+   * - 1
+     - 1.1554 V
+     - -3.71%
+     - -3.63%
+     - -3.84%
+   * - 2
+     - 1.1615 V
+     - -3.20%
+     - -3.12%
+     - -3.31%
+   * - 3
+     - 1.1678 V
+     - -2.68%
+     - -2.62%
+     - -2.78%
+   * - 4
+     - 1.1740 V
+     - -2.15%
+     - -2.10%
+     - -2.23%
+   * - 5
+     - 1.1804 V
+     - -1.62%
+     - -1.59%
+     - -1.68%
+   * - 6
+     - 1.1868 V
+     - -1.09%
+     - -1.06%
+     - -1.13%
+   * - 7
+     - 1.1933 V
+     - -0.55%
+     - -0.53%
+     - -0.57%
+   * - 8
+     - 1.1999 V
+     - +0.00%
+     - +0.00%
+     - +0.00%
+   * - 9
+     - 1.2065 V
+     - +0.55%
+     - +0.54%
+     - +0.57%
+   * - 10
+     - 1.2132 V
+     - +1.11%
+     - +1.09%
+     - +1.16%
+   * - 11
+     - 1.2200 V
+     - +1.68%
+     - +1.64%
+     - +1.74%
+   * - 12
+     - 1.2269 V
+     - +2.25%
+     - +2.20%
+     - +2.34%
+   * - 13
+     - 1.2338 V
+     - +2.83%
+     - +2.76%
+     - +2.94%
+   * - 14
+     - 1.2409 V
+     - +3.42%
+     - +3.33%
+     - +3.55%
+   * - 15
+     - 1.2480 V
+     - +4.01%
+     - +3.91%
+     - +4.16%
+
+A step is 0.52 to 0.59% over the three corners, code 0 lies 4.12 to
+4.37% below code 8 and code 15 3.91 to 4.16% above it. The ratio is set
+by rhigh alone, so a corner moves it only through the segments' heads,
+whose resistance does not follow the sheet's corner. Code 8 gives 1.2 V
+at vref 0.6 V at every corner without mismatch (1.1999 V at typical,
+1.1991 V at slow_cold, 1.2004 V at fast_hot), so that is the code the
+test-mode and every other bench use.
+
+.. list-table:: spread after trimming, slow_cold, 1.6 V, 20 mA
+   :header-rows: 1
+
+   * - Set
+     - Untrimmed error, code 8, vref 0.6 V, 27 C
+     - Codes chosen at vref 0.585, 0.6, 0.615 V
+     - Trimmed error, worst over vref and -40, 27, 85 C
+   * - no mismatch
+     - 0.07%
+     - 13, 8, 3
+     - 0.26%
+   * - 5 samples (CI)
+     - 0.01 to 0.63%
+     - 12 to 14, 8 to 9, 3 to 5
+     - 0.27% (sample 4)
+   * - 50 samples (make trim-mismatch)
+     - 0.004 to 0.75%
+     - 11 to 14, 7 to 9, 2 to 5
+     - 0.29% (sample 48)
+
+With the code held, the output moves by at most 0.46 mV between 27 C
+and either end of the temperature range in the 50 samples, so the
+trimmed error is nearly all the half step that the code cannot
+resolve. The limit is 0.5%.
+
+A code may change while the regulator is loaded. The trim-change bench
+steps the code from 7 to 8 (every bit flips at once) and back under
+20 mA. For an instant the tree joins two taps or none. fb then strays
+from its new tap by up to 100 mV (fast_hot) and is back within 10 mV of
+it 8 to 17 ns after the edge, while the gate moves by less than 0.4 mV
+in the first 200 ns. vout then moves to its new value without ringing. The largest excursion beyond the new
+value, or the wrong way beyond the old one, is 0.51 mV (fast_hot,
+85 C), against the 6 mV of one step. The step itself is 6.22 to
+6.78 mV.
 
 Real-number model
 -----------------
@@ -446,17 +637,17 @@ between runs.
      - Model overshoot
      - Transistor overshoot
    * - typical
-     - 134.8 mV
-     - 129.3 mV
+     - 134.7 mV
+     - 129.2 mV
      - 4.3%
      - 104.8 mV
-     - 123.6 mV
+     - 123.7 mV
    * - slow_cold
      - 111.8 mV
      - 115.0 mV
      - 2.8%
      - 93.2 mV
-     - 113.8 mV
+     - 113.9 mV
    * - fast_hot
      - 153.0 mV
      - 142.5 mV
@@ -464,7 +655,10 @@ between runs.
      - 122.2 mV
      - 134.4 mV
 
-The limit on the error is 20%. The model's release overshoot is 12 to
+The limit on the error is 20%. The ratios fitted from colza_trim put
+code 0 at -4.22, -4.13 and -4.37% from code 8 and code 15 at +4.01,
++3.91 and +4.17% (typical, slow_cold, fast_hot), with steps of 0.52 to
+0.60%, within 0.01% of the trim bench's figures. The model's release overshoot is 12 to
 21 mV below the transistors', which the bench prints but no row judges.
 The fitted detector slope (about 0.1 V) and gains are not the devices'
 own values, because only their product with the rest current is
@@ -477,7 +671,11 @@ Test mode
 The sequencer colza_seq runs one test of the load step on the tester and
 returns one pass/fail bit. It runs on the 10 MHz test clock, and a rising
 edge of start begins a run. Every step below is counted in clock
-periods, so the run takes exactly 16.6 us from test_en to done.
+periods, so the run takes exactly 16.6 us from test_en to done. The
+flags compare vout with fixed thresholds, so its DC error adds to the
+dip that they see, and the tester trims the output first (Output trim).
+The test-mode bench runs at code 8, which the trim search picks at every
+corner without mismatch.
 
 .. list-table::
    :header-rows: 1

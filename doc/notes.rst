@@ -592,7 +592,12 @@ previous cut (-0.734 dB), so it belongs to the error amplifier and the
 pass device. With colza_ea and colza_fda extracted (``.ci/run``) the
 worst point is -0.96 dB at fast_hot, 0.1 mA, -40 C, and 7 of the 18
 points miss: the six at fast_hot and typical at 20 mA, -40 C
-(-0.75 dB). psrr_floor_high stays in signoff/pending with that figure.
+(-0.75 dB). With the divider and xcff moved into colza_trim (xcff on
+code 8's tap, ahead of the switch tree) the last ``.ci/run`` gives
+-0.97 dB at the same point and 8 of 18 points miss, typical at 0.1 mA,
+-40 C (-0.72 dB) being the new one; on the schematic 4 of 18 miss, all
+at fast_hot (-0.76 dB worst). psrr_floor_high stays in signoff/pending
+with that figure.
 
 Ringing after the dip at fast_hot
 ---------------------------------

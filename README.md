@@ -15,7 +15,9 @@ dip of the output. A test cell with a load sink
 in five segments, which the sequencer switches 100 ns apart on the 10 MHz
 clock, two window comparators and their flag latches lets the sequencer
 colza_seq check the step on the tester and return one pass/fail bit.
-Every MOS device is sg13_hv. colza_ea and colza_fda are drawn in KLayout,
+A 4-bit code in colza_trim moves the output in steps of about 0.55%, so
+that the tester can trim out the reference's error and the regulator's
+own before it runs the test. Every MOS device is sg13_hv. colza_ea and colza_fda are drawn in KLayout,
 and every row simulates them extracted.
 
 ## Block diagram
@@ -89,7 +91,8 @@ vss. Its middle is a string of 16 equal segments of 134 ohm, about 0.55%
 of a half, and a tree of nMOS switches, one level a trim bit, joins one
 tap to fb. Code 8 is the middle tap and gives 1.2 V. Each code step moves
 the output by 0.52 to 0.60%, code 0 sits 4.1 to 4.4% below code 8 and
-code 15 3.9 to 4.2% above it, at every corner. The switches carry only
+code 15 3.9 to 4.2% above it, at every corner (trim bench, last
+`.ci/run`). The switches carry only
 the error amplifier's gate current, and their gates swing to vin, so the
 tree adds no error. The bits are level-shifted from vdig to vin by
 static shifters that draw nothing at rest. The tester sets the code
@@ -115,30 +118,30 @@ model's agreement and the test mode.
 Each figure is the worst over every corner and condition that its row
 names, simulated in ngspice 45. The extracted column comes from `signoff
 run signoff/colza_rail.toml`, as `.ci/run` calls it, with colza_ea and
-colza_fda extracted from their layouts and colza_pass and colza_test as
-schematic. The schematic column comes from `signoff sim --schematic
+colza_fda extracted from their layouts and colza_pass, colza_trim and
+colza_test as schematic. The schematic column comes from `signoff sim --schematic
 signoff/colza_rail.toml` on the same benches at the three corners. The
 corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, wcs
 passives, vdig 1.08 V) and fast_hot (ff, 2.0 V, 85 C, bcs passives, vdig
 1.32 V). Rows with mismatch use 10 fixed-seed samples a temperature at
-slow_cold and 1.6 V (accuracy 50); doc/mismatch.rst records 50 a
-temperature.
+slow_cold and 1.6 V (accuracy 50, test mode 5, trim 5 samples, the trim
+bench setting its own temperatures); doc/mismatch.rst records 50.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Bench |
 |---|---|---|---|---|---|
 | undershoot_typical | at most 200 mV | 117.9 mV | 129.3 mV | typical | step |
 | undershoot | at most 200 mV | 145.2 mV | 158.7 mV | slow_cold, 85 C | step |
-| overshoot | at most 200 mV | 138.4 mV | 146.0 mV | slow_cold, 85 C | step |
-| phase_margin (0, 1, 20 mA, both breaks) | at least 45 deg | 63.6 deg | 63.1 deg | slow_cold, 0 mA, 85 C | loop |
+| overshoot | at most 200 mV | 138.5 mV | 146.1 mV | slow_cold, 85 C | step |
+| phase_margin (0, 1, 20 mA, both breaks) | at least 45 deg | 63.4 deg | 62.8 deg | slow_cold, 0 mA, 85 C | loop |
 | startup_time | at most 20 us | 13.4 us | 15.1 us | slow_cold, 1.6 V | startup |
 | startup_peak | at most 1.32 V | 1.200 V | 1.201 V | fast_hot, 2.0 V | startup |
-| accuracy (50 samples) | at most 3% | not run | 0.79% | slow_cold, 85 C | accuracy |
-| psrr | at least 40 dB | 42.4 dB | 42.6 dB | slow_cold, 85 C | psrr |
+| accuracy (50 samples) | at most 3% | not run | 0.76% | slow_cold, 85 C | accuracy |
+| psrr | at least 40 dB | 42.5 dB | 42.7 dB | slow_cold, 85 C | psrr |
 | quiescent | at most 80 uA | 50.3 uA | 50.3 uA | typical | iq |
 | test_mode | pass | pass | pass | every corner, 1.6 and 2.0 V | testmode, sequencer in d_cosim |
 | logic_reset | no unknown output | | 0 | Icarus, RTL | logic |
-| model_agreement | at most 20% | | 7.3% | fast_hot (model 153.0 mV, transistors 142.5 mV) | model |
-| logic_bench | no failure | | 0 of 10 cases | Verilator, RTL around the model | logic |
+| model_agreement | at most 20% | | 7.3% | fast_hot (model 153.0 mV, transistors 142.5 mV), code 8 | model |
+| logic_bench | no failure | | 0 of 11 cases | Verilator, RTL around the model, every part trimmed first | logic |
 | flow_violations | 0 | | 0 | routed colza_seq | flow |
 | setup_slack, hold_slack | at least 0 ns | | 77.76 ns, 0.098 ns | slow and fast cell corners, 5% derate | flow |
 | undershoot_stretch (goal) | at most 120 mV | 145.2 mV, missed | 158.7 mV, missed | slow_cold, 85 C | step |
@@ -148,28 +151,33 @@ The project's own rows, worst figures in the same runs:
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| ring_apply, ring_release | at most 0.23 | 0.052, 0.043 | 0.204, 0.053 | step |
-| settle_apply, settle_release | at most 3 us | 1.32, 0.58 us | 1.22, 0.60 us | step |
+| ring_apply, ring_release | at most 0.23 | 0.052, 0.046 | 0.203, 0.056 | step |
+| settle_apply, settle_release | at most 3 us | 1.31, 0.58 us | 1.21, 0.60 us | step |
 | detector_rest | at most 1 uA | 0.068 uA | 0.068 uA | step |
 | disable_gate | at most 0.1 V | 0.0002 V | 0.0002 V | disable |
 | en_glitch_peak | at most 1.32 V | 1.201 V | 1.201 V | disable |
-| en_glitch_settle | at most 20 us | 17.5 us | 19.4 us | disable |
-| line_up, line_down | at most 150 mV | 55.2, 64.1 mV | 65.9, 68.9 mV | line |
-| line_settle | at most 5 us | 1.86 us | 1.95 us | line |
+| en_glitch_settle | at most 20 us | 17.4 us | 19.4 us | disable |
+| line_up, line_down | at most 150 mV | 55.1, 64.1 mV | 65.8, 69.0 mV | line |
+| line_settle | at most 5 us | 1.85 us | 1.93 us | line |
 | psrr_floor (10 Hz to 100 kHz) | at least 0 dB | 3.2 dB | 3.1 dB | psrr_floor |
-| psrr_floor_high (100 kHz to 100 MHz) | at least -0.7 dB | -0.74 dB, missed | -0.96 dB, missed (pending) | psrr_floor |
-| zero_undershoot, zero_overshoot | at most 200 mV | 173.5, 155.2 mV | 187.4, 163.0 mV | step_zero |
+| psrr_floor_high (100 kHz to 100 MHz) | at least -0.7 dB | -0.76 dB, missed | -0.97 dB, missed (pending) | psrr_floor |
+| zero_undershoot, zero_overshoot | at most 200 mV | 173.4, 155.3 mV | 187.4, 163.1 mV | step_zero |
 | zero_settle | at most 3 us | 2.09 us | 2.12 us | step_zero |
-| test_severity_under, test_severity_over | at least 1.0 | 1.034, 1.124 | 1.031, 1.166 | severity |
-| undershoot_mismatch, overshoot_mismatch | at most 200 mV | not run | 162.7, 148.2 mV | step |
-| ring_apply_mismatch, ring_release_mismatch | at most 0.23 | not run | 0.095, 0.074 | step |
-| settle_apply_mismatch, settle_release_mismatch | at most 3 us | not run | 1.50, 0.62 us | step |
-| detector_rest_mismatch | at most 1 uA | not run | 0.032 uA | step |
-| phase_margin_mismatch (0 mA) | at least 45 deg | not run | 62.7 deg | loop |
+| test_severity_under, test_severity_over | at least 1.0 | 1.032, 1.125 | 1.028, 1.167 | severity |
+| undershoot_mismatch, overshoot_mismatch | at most 200 mV | not run | 162.8, 148.4 mV | step |
+| ring_apply_mismatch, ring_release_mismatch | at most 0.23 | not run | 0.130, 0.080 | step |
+| settle_apply_mismatch, settle_release_mismatch | at most 3 us | not run | 1.50, 0.61 us | step |
+| detector_rest_mismatch | at most 1 uA | not run | 0.049 uA | step |
+| phase_margin_mismatch (0 mA) | at least 45 deg | not run | 61.6 deg | loop |
 | test_mode_mismatch | pass | not run | pass, 5 samples a temperature | testmode |
+| trim_step (and mismatch) | 0.25 to 0.75% | 0.518 to 0.595% | 0.518 to 0.595% (0.516 to 0.584%, 5 samples) | trim |
+| trim_range_low, trim_range_high (and mismatch) | at least 4.0%, 3.5% | 4.12%, 3.91% | 4.12%, 3.91% (4.16%, 3.95%, 5 samples) | trim |
+| trimmed_accuracy (and mismatch) | at most 0.5% | 0.26% | 0.26% (0.27%, 5 samples) | trim |
+| trim_change | at most 6 mV | 0.51 mV | 0.51 mV | trim_change |
+| trim_change_step | 3 to 9 mV | 6.22 to 6.78 mV | 6.22 to 6.78 mV | trim_change |
 | ea_dc_gain | at least 46 dB | 60.1 dB | 60.1 dB | ea_gain |
 | test_sink_current (and mismatch) | 20 to 25 mA | same | 20.46 to 24.47 mA (20.24) | testcell |
-| test_sink_rise, test_sink_fall (and mismatch) | 400 to 500 ns | same | 412.8 to 465.6 ns | testcell |
+| test_sink_rise, test_sink_fall (and mismatch) | 400 to 500 ns | same | 412.9 to 465.4 ns | testcell |
 | test_self_check, flags, fired (and mismatch) | 1 | same | 1 | testcell |
 | test_off_current | at most 0.5 uA | same | 0.021 uA | testcell |
 | sequencer_cases | no failure | | 0 | sequencer bench, Verilator |
@@ -179,7 +187,8 @@ The extracted column comes from the last `.ci/run`. The schematic column
 comes from one `signoff sim --schematic` of every bench at the three
 corners with no mismatch samples, so "not run" marks the mismatch rows.
 
-colza_test has no layout, so its rows are the same in both columns. Each
+colza_trim and colza_test have no layout, so their rows are nearly or
+exactly the same in both columns. Each
 block extracted alone (signoff/colza_ea.toml and signoff/colza_fda.toml,
 every other block as schematic) gives a worst undershoot of 144.9 mV for
 colza_ea and 158.7 mV for colza_fda, both at slow_cold and 85 C, within
@@ -205,7 +214,9 @@ to 227 mV over the three corners against model_undershoot
 comparator bias (comparator_bias_cut) fails test_self_check, crossing
 the input pair's gates in the layout (ea_layout_pair_gates_crossed)
 fails LVS, and loading pass before the hold in the sequencer
-(seq_pass_before_hold) fails the logic bench. The step at 85 C at each corner
+(seq_pass_before_hold) fails the logic bench. Swapping trim0 and trim1
+in colza_trim's switch tree (trim_bits_swapped) fails trim_step, with
+steps from -0.59 to +1.19% over the three corners. The step at 85 C at each corner
 is plotted in doc/step_corners.png (`make plot`, extracted), and the
 layouts in doc/colza_ea_layout.png and doc/colza_fda_layout.png (`make
 layout-plots`).
@@ -230,7 +241,8 @@ make test     # unit tests of the measurement scripts and the rule script, the s
 | make signoff | the whole sign-off of colza_rail.toml |
 | make plot | doc/step_corners.png, the step at 85 C at each corner |
 | make layout-plots | doc/colza_ea_layout.png and doc/colza_fda_layout.png |
-| make mismatch | the step, loop, test-cell and accuracy benches at slow_cold with 50 samples a temperature (doc/mismatch.rst) |
+| make mismatch | the step, loop, test-cell, test-mode, accuracy and trim benches at slow_cold with 50 samples a temperature (doc/mismatch.rst) |
+| make trim-mismatch | the trim bench alone on 50 samples, with a progress line a sample (doc/mismatch.rst) |
 | make crossings | each block's shortest bench at the crossings of the ranges (design notes) |
 | make supply-edges | the supply step with 100 ns edges at the three corners (design notes) |
 | make fda-values | the detector loop's device values during the dip, on the schematic (design notes) |
@@ -270,14 +282,14 @@ requirements.txt.
 
 | Folder | Contents |
 |---|---|
-| cells/ | the five SPICE subcircuits, and the script that typed out the test cell's repeated groups |
+| cells/ | the six SPICE subcircuits, and the script that typed out the test cell's repeated groups |
 | benches/ | ngspice decks, one a row group, and their shared sources |
 | layout/ | the KLayout scripts of colza_ea and colza_fda, the rule script and the layout plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the regulator, its block decks, the fitting code and the model bench |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for colza_seq |
 | tb/ | the sequencer's self-checking benches (around a stand-in test cell and around the model) and its reset test |
-| scripts/ | the loop-gain and step measurements and the step plot |
+| scripts/ | the trim search, the loop-gain, step, line, glitch and trim-change measurements, the detector-loop analysis and the plots |
 | signoff/ | the configurations, the locked limits, the pending list, and sweeps/ for the runs outside CI |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | the datasheet, the review table, the design notes, the mismatch record and the plots |
