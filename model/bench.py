@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import fit  # noqa: E402
+import ngspice_log  # noqa: E402
 import step_metrics  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
@@ -42,9 +43,6 @@ FDA_STEP = 1e-9
 # step edges, the same as the step bench
 APPLY = (2e-6, 2.5e-6)
 RELEASE = (8.5e-6, 9e-6)
-
-SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
-                           r"timestep too small|no such command|unable to open", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -81,9 +79,8 @@ def run_deck(folder, name, title, values):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    failure = SPICE_FAILURE.search(text)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+    reason = ngspice_log.failure(text, result.returncode)
+    if reason:
         raise BenchError(f"deck {name} failed ({reason}), see {log}")
     return log
 

@@ -24,6 +24,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import ngspice_log
+
 ROOT = Path(__file__).resolve().parent.parent
 
 CODES = range(16)
@@ -40,8 +42,6 @@ REGULATED = 0.12
 
 NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
 POINT = re.compile(rf"^trim point code {NUMBER} temp (-?\d+) vref {NUMBER} vout {NUMBER} ibias {NUMBER}\s*$")
-SPICE_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
-                           r"timestep too small|no such command|unable to open", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -216,9 +216,8 @@ def main():
     with open(log, "w") as handle:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "trim.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    failure = SPICE_FAILURE.search(output)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+    reason = ngspice_log.failure(output, result.returncode)
+    if reason:
         raise BenchError(f"trim deck failed ({reason}), see {log}")
     points = parse(output)
     dead = alive(points)
