@@ -48,14 +48,7 @@ class BenchError(Exception):
     pass
 
 
-def bits(code):
-    """trim0 to trim3 of a code, trim0 the least significant."""
-    if not 0 <= code <= 15:
-        raise BenchError(f"code {code} outside 0 to 15")
-    return [(code >> bit) & 1 for bit in range(4)]
-
-
-def deck(header, netlist, vdig, vdd):
+def deck(header, netlist, vdig):
     """The whole search as one deck: every code at 27 C, then the chosen codes at the hold temperatures."""
     lines = [
         "colza-rail trim search, one sample",
@@ -63,14 +56,10 @@ def deck(header, netlist, vdig, vdd):
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'colza_ldo.sp'}",
         "vin vin 0 {vdd}",
-        "vdig vdig 0 {vdig}",
         "ven en 0 {vdig}",
-        "vref vref_src 0 0.6",
-        "rref vref_src vref 10k",
-        "vthl thr_lo 0 1.0",
-        "vthh thr_hi 0 1.4",
-        "* test cell held off, load range 0, trim bits driven one by one",
-        "vlow low 0 0",
+        f".include {ROOT / 'benches' / 'pins.sp'}",
+        "* load range 0, trim bits driven one by one",
+        "vrange range 0 0",
     ]
     # The swept source steps through the codes in Gray order, so that one
     # level shifter a step changes state and each point starts from a
@@ -85,8 +74,8 @@ def deck(header, netlist, vdig, vdd):
         lines.append(f"btrim{bit} trim{bit} 0 v = {vdig:.4f} * v(gray{bit})")
     lines.append("bcode code 0 v = v(gray0) + 2 * v(gray1) + 4 * v(gray2) + 8 * v(gray3)")
     lines += [
-        "xdut vin 0 vout vref en vdig low low low low low low low low thr_lo thr_hi uv_flag ov_flag fired "
-        "trim0 trim1 trim2 trim3 low colza_ldo",
+        "xdut vin 0 vout vref en vdig test_en check fire0 fire1 fire2 fire3 fire4 clear thr_lo thr_hi "
+        "uv_flag ov_flag fired trim0 trim1 trim2 trim3 range colza_ldo",
         f"iload vout 0 {LOAD:g}",
         ".control",
         "set num_threads=1",
@@ -209,8 +198,7 @@ def main():
         raise BenchError(f"{', '.join(missing)} not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(os.environ["SIGNOFF_VDIG"]), float(os.environ["SIGNOFF_VDD"]))
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDIG"]))
     (folder / "trim.sp").write_text(text)
     log = folder / "trim.log"
     with open(log, "w") as handle:

@@ -150,14 +150,6 @@ def test_point_off_the_grid_fails():
         trim_search.parse(text)
 
 
-def test_bits_least_significant_first():
-    assert trim_search.bits(8) == [0, 0, 0, 1]
-    assert trim_search.bits(7) == [1, 1, 1, 0]
-    assert trim_search.bits(5) == [1, 0, 1, 0]
-    with pytest.raises(trim_search.BenchError):
-        trim_search.bits(16)
-
-
 def test_gray_sequence_sets_every_code_once():
     # the deck's bit expressions, evaluated as ngspice would for each swept step
     import math
@@ -169,7 +161,7 @@ def test_gray_sequence_sets_every_code_once():
         codes.append(sum(value << bit for bit, value in enumerate(gray)))
     assert sorted(codes) == list(range(16))
     assert all(bin(codes[index] ^ codes[index + 1]).count("1") == 1 for index in range(15))
-    deck = trim_search.deck("header.spice", "cells.spice", 1.08, 1.6)
+    deck = trim_search.deck("header.spice", "cells.spice", 1.08)
     assert deck.count("bgray") == 4 and "vstep 0 15 1" in deck
 
 
