@@ -29,7 +29,8 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wave(path):
+def read_columns(path, names, finite=False):
+    """time and the named columns of a wrdata file; finite also refuses a value that is not a number in any column."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
     with open(path) as handle:
@@ -37,18 +38,25 @@ def read_wave(path):
     if len(lines) < 2:
         raise MeasurementError(f"{path}: empty")
     header = lines[0]
-    if header[0] != "time" or "v(vout)" not in header:
-        raise MeasurementError(f"{path}: no time and v(vout) columns")
+    if header[0] != "time" or any(name not in header for name in names):
+        raise MeasurementError(f"{path}: no time and {' and '.join(names)} columns")
     try:
         rows = np.array([[float(value) for value in line] for line in lines[1:]])
     except ValueError as error:
         raise MeasurementError(f"{path}: unreadable line ({error})")
     if rows.ndim != 2 or rows.shape[1] != len(header) or rows.shape[0] < 10:
         raise MeasurementError(f"{path}: expected {len(header)} columns and many rows")
+    if finite and not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: value that is not a number")
     time = rows[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time is not rising")
-    return time, rows[:, header.index("v(vout)")]
+    return time, [rows[:, header.index(name)] for name in names]
+
+
+def read_wave(path):
+    time, (vout,) = read_columns(path, ("v(vout)",))
+    return time, vout
 
 
 def final_value(time, vout, stop):

@@ -22,35 +22,11 @@ import sys
 
 import numpy as np
 
-from step_metrics import NOMINAL, REGULATED, MeasurementError, final_value, settle_time
+from step_metrics import NOMINAL, REGULATED, MeasurementError, final_value, read_columns, settle_time
 
 PRE_WINDOW = 0.5e-6
 BAND = 0.001
 COLUMNS = ("v(vout)", "v(xdut.fb)")
-
-
-def read_columns(path, names):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: empty")
-    header = lines[0]
-    if header[0] != "time" or any(name not in header for name in names):
-        raise MeasurementError(f"{path}: no time, {' and '.join(names)} columns")
-    try:
-        rows = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable line ({error})")
-    if rows.ndim != 2 or rows.shape[1] != len(header) or rows.shape[0] < 10:
-        raise MeasurementError(f"{path}: expected {len(header)} columns and many rows")
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: value that is not a number")
-    time = rows[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time is not rising")
-    return time, [rows[:, header.index(name)] for name in names]
 
 
 def mean_before(time, wave, edge):
@@ -95,7 +71,7 @@ def main(argv):
     except ValueError:
         raise MeasurementError("edge times must be numbers in seconds")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
-    time, (vout, fb) = read_columns(os.path.join(folder, "trim_wave.txt"), COLUMNS)
+    time, (vout, fb) = read_columns(os.path.join(folder, "trim_wave.txt"), COLUMNS, finite=True)
     if not up_edge < down_edge:
         raise MeasurementError("the code must rise before it returns")
     up = edge_figures(time, vout, fb, up_edge, down_edge, +1)
