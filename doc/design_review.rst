@@ -300,6 +300,14 @@ row named here runs at every corner.
      - serious
      - The dip follows the sink's slope in the first 50 ns, and a window
        on the sink's ramp spans 0.80 to 1.26 of the specification's
-       slope across corners.
-     - The test is judged by verdicts, as in S2.
-     - The rows and the planted fault of S2.
+       slope across corners. The flags compare with fixed thresholds,
+       so the output's DC error adds to the dip that they see.
+     - The test is judged by verdicts, as in S2. The output is trimmed
+       before the test (colza_trim).
+     - The rows and the planted fault of S2. The trim rows (trim_step,
+       trim_range_low, trim_range_high, trimmed_accuracy and their
+       mismatch rows, trim bench), and the logic bench, whose cases
+       trim each part first and whose marginal_part reads fail at code
+       8 and pass trimmed. The test-mode deck runs at code 8, the code
+       that the trim bench picks at every corner without mismatch; its
+       mismatch samples are not trimmed first.
