@@ -305,7 +305,7 @@ row named here runs at every corner.
      - The test is judged by verdicts, as in S2. The output is trimmed
        before the test (colza_trim).
      - The rows and the planted fault of S2. The trim rows (trim_step,
-       trim_range_low, trim_range_high, trimmed_accuracy and their
+       trim_range, trim_range_high, trimmed_accuracy and their
        mismatch rows, trim bench), and the logic bench, whose cases
        trim each part first and whose marginal_part reads fail at code
        8 and pass trimmed. The test-mode deck runs at code 8, the code

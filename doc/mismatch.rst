@@ -98,7 +98,7 @@ run: the code search at 27 C for vref 0.585, 0.6 and 0.615 V under
      - 0.25 to 0.75%
      - 0.505 to 0.592%
      - sample 35 (largest step)
-   * - trim_range_low_mismatch
+   * - trim_range_mismatch
      - at least 4.0%
      - 4.126 to 4.238%
      - sample 40

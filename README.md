@@ -171,7 +171,7 @@ The project's own rows, worst figures in the same runs:
 | phase_margin_mismatch (0 mA) | at least 45 deg | not run | 61.6 deg | loop |
 | test_mode_mismatch | pass | not run | pass, 5 samples a temperature | testmode |
 | trim_step (and mismatch) | 0.25 to 0.75% | 0.518 to 0.595% | 0.518 to 0.595% (0.516 to 0.584%, 5 samples) | trim |
-| trim_range_low, trim_range_high (and mismatch) | at least 4.0%, 3.5% | 4.12%, 3.91% | 4.12%, 3.91% (4.16%, 3.95%, 5 samples) | trim |
+| trim_range (code 0), trim_range_high (code 15), and mismatch | at least 4.0%, 3.5% | 4.12%, 3.91% | 4.12%, 3.91% (4.16%, 3.95%, 5 samples) | trim |
 | trimmed_accuracy (and mismatch) | at most 0.5% | 0.26% | 0.26% (0.27%, 5 samples) | trim |
 | trim_change | at most 6 mV | 0.51 mV | 0.51 mV | trim_change |
 | trim_change_step | 3 to 9 mV | 6.22 to 6.78 mV | 6.22 to 6.78 mV | trim_change |
