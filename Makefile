@@ -9,7 +9,7 @@ SIM_JOBS ?= 2
 # written only once every corner has run, so that detector-loop never reads a partial sweep
 VALUES_LOG := build/sweeps/fda_values.log
 
-.PHONY: all setup cosim step sim test unit signoff pending plot mismatch trim-mismatch crossings supply-edges fda-values clean
+.PHONY: all setup cosim step sim test unit signoff pending plot mismatch trim-mismatch crossings supply-edges fda-values enable-delay clean
 
 all: cosim gds
 
@@ -121,3 +121,11 @@ supply-edges: cosim gds
 		signoff sim signoff/sweeps/colza_supply_edges.toml line --corner $$corner \
 			--out build/sweeps/supply_edges.$$corner || exit 1; \
 	done | tee build/sweeps/supply_edges.log
+
+# the load's edge ENABLE_DELAY after en at every corner, 1.6 and 2.0 V, -40 and 85 C, outside CI;
+# README and the datasheet give the delay from which the step rows hold
+ENABLE_DELAY ?= 50u
+enable-delay: cosim gds
+	mkdir -p build/sweeps
+	signoff sim $(CONFIG) enable_step --samples 0 --at delay=$(ENABLE_DELAY) --at vdd=1.6,2.0 --at temp=-40,85 \
+		--at release=0,1 --out build/sweeps/enable_delay.$(ENABLE_DELAY) | tee build/sweeps/enable_delay.$(ENABLE_DELAY).log

@@ -327,6 +327,16 @@ stands in signoff/pending.
      - 1.200 V, 13.5 us
      - 1.201 V (fast_hot), 19.4 us (slow_cold)
      - at most 1.32 V, at most 20 us
+   * - Load step after enable
+     - 0.1 to 20 mA and 20 to 0.1 mA in 500 ns, 20 us after en rises; 1.6 and 2.0 V, -40 and 85 C
+     -
+     - 700.8 mV undershoot, 713.2 mV overshoot (slow_cold, 85 C), missed
+     - at most 200 mV
+   * - Load step 50 us after enable
+     - as above, 50 us after en rises
+     -
+     - 160.6 mV undershoot, 154.7 mV overshoot (slow_cold, 85 C, 1.6 V)
+     - at most 200 mV
    * - Test-mode verdict
      - whole circuit with the sequencer, 1.6 and 2.0 V
      - pass
@@ -763,6 +773,21 @@ The output rises in steps rather than along the soft-start ramp. The
 start-up rows (time to 95% and peak) are met at every corner, but the
 cause of the steps has not been analysed, and the internal nodes were not
 plotted for this curve.
+
+The load step fails for a time after en rises, although the output is
+regulated. The detector receives its bias only once soft_late, on twice
+the soft-start capacitor, passes vref, about 28 us after en at slow_cold
+on the schematic, and its sensing nodes then take tens of microseconds to
+return to their baselines. Until then the error amplifier's slew boost
+alone carries an edge. A step 20 us after en dips up to 700.8 mV and a
+release then rises up to 713.2 mV; only fast_hot at 85 C stays within
+200 mV. With the edge 50 us after en the step holds at every corner,
+1.6 and 2.0 V, -40 and 85 C, with at most 160.6 mV of undershoot and
+154.7 mV of overshoot, as it does from the steady state of the step bench (``make enable-delay`` with ``ENABLE_DELAY=20u`` and ``50u``,
+colza_ea and colza_fda extracted). No delay between 20 and 50 us was
+run. The rows undershoot_after_enable and overshoot_after_enable, at 20
+us, stay in signoff/pending; three attempts at arming the detector
+earlier are in the design notes.
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~

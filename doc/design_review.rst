@@ -311,3 +311,10 @@ row named here runs at every corner.
        8 and pass trimmed. The test-mode deck runs at code 8, the code
        that the trim bench picks at every corner without mismatch; its
        mismatch samples are not trimmed first.
+   * - Step after enable
+     - serious
+     - 20 us after en the detector is still unbiased or settling: the step
+       dips 700.8 mV.
+     - None yet; three attempts failed the operating point.
+     - undershoot_after_enable, overshoot_after_enable (pending);
+       make enable-delay.

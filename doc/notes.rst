@@ -738,3 +738,61 @@ step and step_zero decks keep 2 ns. Raising the test-mode cap from 10 to
 20 ns saved 4%, and a sine clock without edge breakpoints saved 15 to
 27% but moved the sink's edge by 4 ns, because the bridge sees a clock
 crossing only at the next time point; neither was kept.
+
+Load step soon after enable
+---------------------------
+
+Failure: the specification's step 20 us after en rose, from a start-up
+at 0.1 mA, dipped 631.7 mV at slow_cold, -40 C and 1.6 V, and the release
+20 us after a start-up under 20 mA rose 400.8 mV (enable_step bench,
+extracted colza_ea and colza_fda). The start-up row has the output
+regulated by then.
+
+Cause: the error amplifier steers the detector's bias only once soft_late,
+on twice the soft-start capacitor, passes vref, about 29 us after en at
+slow_cold. sp, lifted towards vin while unbiased, then falls to its
+baseline through xrbp and Cf over about 20 us, and sn, clamped to vss,
+rises to its own over a similar time. Until both are back the detector
+does not answer a 150 mV edge. No bench put a load edge after an
+enable: every step deck starts from an operating point with en high.
+
+Attempts, each on the schematic at the three corners (``signoff sim
+--schematic`` of every bench):
+
+1. Detector biased from the enable, a comparator (soft_late against
+   vref, soft_late on 4/3 of a soft-start capacitor cut to 20 um by 20
+   um) driving a new output arm_hv, and switches holding sn at ibias and
+   sp at bd until armed. The detector armed 5.7 to 12.1 us after en, and
+   the step 20 us after en gave at most 148.3 mV of undershoot and
+   143.5 mV of overshoot over the 24 cases; the step rows moved by under
+   1 mV and start-up took at most 8.9 us. But gmin and source stepping
+   failed in 30 runs, 25 of them at -40 C, and in 8 of those, all at
+   -40 C, the 40 us transient that follows failed as well (with KLU), so
+   phase_margin, line, disable_gate, trim_change and the severity rows
+   lost points. In the one case tried (disable deck, typical, -40 C) the
+   operating point converged with sp's switch gate tied off, and with the
+   holds driven from en rather than from the comparator.
+2. The hold taken from the current into soft_late's capacitor, which is
+   zero at any operating point, with a pMOS pair that stops soft_late at
+   vref. 25 of those 30 operating points converged; four at fast_hot,
+   -40 C (two loop runs, the step and the trim change) still failed, and
+   one with en low came from the transient fallback.
+3. A floor on the hold node so that it rests low when the bias is absent.
+   With a 10 Mohm test resistor 29 of the 30 converged and the one with
+   en low came from the transient fallback, but such a resistor would
+   need 3.6 mm of rhigh. A long diode-connected nMOS floor converged as
+   well, but with the mirror raised to drive it the hold node reached
+   only about 1 V, so at 2.0 V the hold ended 1.8 to 4.9 us after en and
+   the overshoot detector answered the soft-start (vout 1.10 V 20 us
+   after en at slow_cold, 2.0 V, -40 C). A lower inverter threshold left
+   2 of 30 failing, and a 0.5 um by 100 um nMOS floor with its gate at
+   vin 5 of 30.
+
+Keeping the bias steered at the arming, with sn held at ibias, did
+converge, but the soft-start's current through cr then flowed into ibias
+and armed the detector as early as 1.3 us after en (fast_hot, 85 C).
+
+The circuit is left as it was. The rows undershoot_after_enable and
+overshoot_after_enable stay in signoff/pending with their figures, and
+``make enable-delay`` runs the same edge later after en: README and the
+datasheet give the delay from which the step holds.

@@ -81,8 +81,23 @@ soft-start without overshoot (rows en_glitch_peak and en_glitch_settle
 of the disable bench). Under a 20 mA load the gate is within 0.1 V of vin 1 us after en
 falls at every corner and at -40 and 85 C (disable bench, row
 disable_gate). With en high from power-up the output rises with the
-soft-start, and the detector is armed once the soft-start has passed the
-reference.
+soft-start.
+
+The load-step rows hold with the edge 50 us after en rises, not 20 us
+after it. The error
+amplifier gives the detector its bias once soft_late, on twice the
+soft-start capacitor, passes vref (about 28 us after en at slow_cold on
+the schematic), and sp and sn then take tens of microseconds to reach
+their baselines. The specification's step 20 us after en, from a
+start-up at 0.1 mA, dips up to 700.8 mV, and the release 20 us after a
+start-up under 20 mA rises up to 713.2 mV, both at slow_cold and 85 C;
+only fast_hot at 85 C meets 200 mV then (rows undershoot_after_enable and
+overshoot_after_enable of the enable_step bench, in signoff/pending).
+With the edge 50 us after en the worst figures are 160.6 mV of
+undershoot and 154.7 mV of overshoot, both at slow_cold, 85 C and 1.6 V.
+Both sets come from `make enable-delay` (`ENABLE_DELAY=20u` and `50u`),
+every corner at 1.6 and 2.0 V and -40 and 85 C, colza_ea and colza_fda
+extracted; no delay between 20 and 50 us was run.
 
 ## Output trim
 
@@ -157,6 +172,7 @@ The project's own rows, worst figures in the same runs:
 | disable_gate | at most 0.1 V | 0.0002 V | 0.0002 V | disable |
 | en_glitch_peak | at most 1.32 V | 1.201 V | 1.201 V | disable |
 | en_glitch_settle | at most 20 us | 17.4 us | 19.4 us | disable |
+| undershoot_after_enable, overshoot_after_enable (edge 20 us after en) | at most 200 mV | not run | 700.8, 713.2 mV, missed (pending) | enable_step |
 | line_up, line_down | at most 150 mV | 55.1, 64.1 mV | 65.8, 69.0 mV | line |
 | line_settle | at most 5 us | 1.85 us | 1.93 us | line |
 | psrr_floor (10 Hz to 100 kHz) | at least 0 dB | 3.2 dB | 3.1 dB | psrr_floor |
@@ -245,6 +261,7 @@ make test     # unit tests of the measurement scripts and the rule script, the s
 | make trim-mismatch | the trim bench alone on 50 samples, with a progress line a sample (doc/mismatch.rst) |
 | make crossings | each block's shortest bench at the crossings of the ranges (design notes) |
 | make supply-edges | the supply step with 100 ns edges at the three corners (design notes) |
+| make enable-delay | the enable_step bench with the load's edge ENABLE_DELAY after en (default 50u), every corner, 1.6 and 2.0 V, -40 and 85 C (Enable and disable) |
 | make fda-values | the detector loop's device values during the dip, on the schematic (design notes) |
 | make detector-loop | the detector loop's small-signal analysis from those values, against the step's ring ratio (datasheet) |
 | make datasheet-plots | doc/loop_gain.png, doc/psrr.png and doc/startup.png |
