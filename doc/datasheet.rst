@@ -776,18 +776,19 @@ plotted for this curve.
 
 The load step fails for a time after en rises, although the output is
 regulated. The detector receives its bias only once soft_late, on twice
-the soft-start capacitor, passes vref, about 28 us after en at slow_cold
-on the schematic, and its sensing nodes then take tens of microseconds to
+the soft-start capacitor, passes vref, about 27 us after en at slow_cold
+on the schematic, and its sensing nodes then take microseconds more to
 return to their baselines. Until then the error amplifier's slew boost
 alone carries an edge. A step 20 us after en dips up to 700.8 mV and a
 release then rises up to 713.2 mV; only fast_hot at 85 C stays within
-200 mV. With the edge 50 us after en the step holds at every corner,
-1.6 and 2.0 V, -40 and 85 C, with at most 160.6 mV of undershoot and
-154.7 mV of overshoot, as it does from the steady state of the step bench (``make enable-delay`` with ``ENABLE_DELAY=20u`` and ``50u``,
-colza_ea and colza_fda extracted). No delay between 20 and 50 us was
-run. The rows undershoot_after_enable and overshoot_after_enable, at 20
-us, stay in signoff/pending; three attempts at arming the detector
-earlier are in the design notes.
+200 mV. With the edge 50 us after en the step holds at every corner, 1.6
+and 2.0 V, -40 and 85 C, with at most 160.6 mV of undershoot and 154.7
+mV of overshoot, as it does from the steady state of the step bench
+(``make enable-delay`` with ``ENABLE_DELAY=20u`` and ``50u``, colza_ea
+and colza_fda extracted). No delay between 20 and 50 us was run. The
+rows undershoot_after_enable and overshoot_after_enable, at 20 us, stay
+in signoff/pending; four attempts at arming the detector earlier are in
+the design notes.
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -315,6 +315,7 @@ row named here runs at every corner.
      - serious
      - 20 us after en the detector is still unbiased or settling: the step
        dips 700.8 mV.
-     - None yet; three attempts failed the operating point.
+     - None yet; four attempts broke the operating point or the
+       soft-start (design notes).
      - undershoot_after_enable, overshoot_after_enable (pending);
        make enable-delay.

@@ -749,12 +749,15 @@ extracted colza_ea and colza_fda). The start-up row has the output
 regulated by then.
 
 Cause: the error amplifier steers the detector's bias only once soft_late,
-on twice the soft-start capacitor, passes vref, about 29 us after en at
-slow_cold. sp, lifted towards vin while unbiased, then falls to its
-baseline through xrbp and Cf over about 20 us, and sn, clamped to vss,
-rises to its own over a similar time. Until both are back the detector
-does not answer a 150 mV edge. No bench put a load edge after an
-enable: every step deck starts from an operating point with en high.
+on twice the soft-start capacitor, passes vref; at slow_cold, -40 C and
+1.6 V disarm falls 27.6 us after en (the same deck with the node
+probed). sp, lifted towards vin while unbiased, then falls to its
+baseline through xrbp and Cf, and sn, clamped to vss, rises to its own,
+both over microseconds; with the edge 32 us after en the step still
+dipped 490.3 mV (enable_step with delay=32u). Until they are back the
+detector answers only a deeper dip or rise. No bench put a load edge
+after an enable: every step deck starts from an operating point with en
+high.
 
 Attempts, each on the schematic at the three corners (``signoff sim
 --schematic`` of every bench):
@@ -787,6 +790,13 @@ Attempts, each on the schematic at the three corners (``signoff sim
    after en at slow_cold, 2.0 V, -40 C). A lower inverter threshold left
    2 of 30 failing, and a 0.5 um by 100 um nMOS floor with its gate at
    vin 5 of 30.
+
+A fourth hold, timed by a 0.57 pF capacitor kicked up by en and
+emptied by a copy of the bias so that it tracks the soft-start, ended
+before the output had settled at 1.6 V (1.192 V 20 us after en at
+slow_cold, -40 C, with the overshoot detector answering the last of the
+ramp), and with en low, sp then held at a floating bd, the operating
+point failed at fast_hot, -40 C.
 
 Keeping the bias steered at the arming, with sn held at ibias, did
 converge, but the soft-start's current through cr then flowed into ibias

@@ -84,20 +84,20 @@ disable_gate). With en high from power-up the output rises with the
 soft-start.
 
 The load-step rows hold with the edge 50 us after en rises, not 20 us
-after it. The error
-amplifier gives the detector its bias once soft_late, on twice the
-soft-start capacitor, passes vref (about 28 us after en at slow_cold on
-the schematic), and sp and sn then take tens of microseconds to reach
-their baselines. The specification's step 20 us after en, from a
-start-up at 0.1 mA, dips up to 700.8 mV, and the release 20 us after a
-start-up under 20 mA rises up to 713.2 mV, both at slow_cold and 85 C;
-only fast_hot at 85 C meets 200 mV then (rows undershoot_after_enable and
-overshoot_after_enable of the enable_step bench, in signoff/pending).
-With the edge 50 us after en the worst figures are 160.6 mV of
-undershoot and 154.7 mV of overshoot, both at slow_cold, 85 C and 1.6 V.
-Both sets come from `make enable-delay` (`ENABLE_DELAY=20u` and `50u`),
-every corner at 1.6 and 2.0 V and -40 and 85 C, colza_ea and colza_fda
-extracted; no delay between 20 and 50 us was run.
+after it. The error amplifier gives the detector its bias once
+soft_late, on twice the soft-start capacitor, passes vref (about 27 us
+after en at slow_cold on the schematic), and sp and sn then take
+microseconds more to reach their baselines. The specification's step 20
+us after en, from a start-up at 0.1 mA, dips up to 700.8 mV, and the
+release 20 us after a start-up under 20 mA rises up to 713.2 mV, both at
+slow_cold and 85 C; only fast_hot at 85 C meets 200 mV then (rows
+undershoot_after_enable and overshoot_after_enable of the enable_step
+bench, in signoff/pending). With the edge 50 us after en the worst
+figures are 160.6 mV of undershoot and 154.7 mV of overshoot, both at
+slow_cold, 85 C and 1.6 V. Both sets come from `make enable-delay`
+(`ENABLE_DELAY=20u` and `50u`), every corner at 1.6 and 2.0 V and -40
+and 85 C, colza_ea and colza_fda extracted; no delay between 20 and 50
+us was run.
 
 ## Output trim
 
